@@ -3,15 +3,22 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/aardec.toml
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
+
+# Cores for each configuration when both run side by side: the models run keeps a core for each of
+# its five marches, and the drawn core's DRC, LVS and extracted runs take the rest
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS_aardec ?= 6
+JOBS_aardec_crpd ?= 2
 
 RTL := rtl/aardec_gray.sv rtl/aardec_seq.sv
 COSIM_TOPS := aardec_march_tb aardec_read_tb
 COSIM := $(COSIM_TOPS:%=build/cosim/%.vvp)
 
-.PHONY: all cosim test check signoff pending march share-sweep predecoder-corners snm-fs-300 clean
+.PHONY: all cosim layout test check signoff pending march share-sweep predecoder-corners snm-fs-300 clean
 
-all: cosim
+all: cosim layout
 
 # Compile the co-simulated logic for ngspice's d_cosim (Icarus)
 cosim: $(COSIM)
@@ -20,17 +27,38 @@ build/cosim/aardec_%_tb.vvp: tb/aardec_cosim_tb.sv tb/aardec_march_driver.sv $(R
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s aardec_cosim_tb -Paardec_cosim_tb.BENCH='"$*"' -o $@ $^
 
+# Draw the recycling predecoder
+layout: build/gds/aardec_crpd.gds
+
+build/gds/aardec_crpd.gds: layout/aardec_crpd.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/aardec_crpd.py $@
+
 # Run the measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Run the whole sign-off on every configuration, then list what is open
+# Run the whole sign-off on every configuration side by side, then report every verdict
+# Each run goes on to the end even when another fails, and the target fails after all have finished.
 signoff:
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$$(case $$name in aardec) echo $(JOBS_aardec);; aardec_crpd) echo $(JOBS_aardec_crpd);; *) echo 1;; esac); \
+	  echo "== $(SIGNOFF) run $$config -j $$jobs"; \
+	  rm -f build/logs/signoff-$$name.status; \
+	  { $(SIGNOFF) run $$config -j $$jobs 2>&1; echo $$? > build/logs/signoff-$$name.status; } \
+	    | tee build/logs/signoff-$$name.log | sed -u "s/^/[$$name] /" & \
+	done; wait
+	@status=0; \
+	echo "== verdicts"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat build/logs/signoff-$$name.status 2>/dev/null || echo missing); \
+	  echo "$$config: $$(tail -n 1 build/logs/signoff-$$name.log) (exit $$code)"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -55,8 +55,9 @@ Leakage over the stretch row
   The leakage bench at ff and 105 C first gave 14.1 uW from the slice supply. Meters on DSBL and
   DSBLB showed that 9.98 uW of it flows from the precharged bitlines into the access devices of
   the other 240 rows, which lie outside the 256-cell slice, so the bench now prints that part
-  apart. The slice itself leaks 4.04 uW against the stretch row's 200 nW, mostly in the cells,
-  whose devices are all low-VT. The row stays missed and is listed in ``signoff/pending``.
+  apart. The slice itself leaks 4.04 uW against the stretch row's 200 nW, mostly in the cells.
+  Their devices are sg13_lv, the kit's low-voltage core MOS, which comes with one threshold only,
+  and the macro is built from sg13_lv alone. The row stays missed and is listed in ``signoff/pending``.
 
 Column enables without their wire in the slice
   aardec_ctrl was sized for 48 um of Metal2 along the sixteen columns (ctrl bench), but the first

@@ -57,8 +57,8 @@ every strobe.
 At tt the recycling predecoder's line supply takes 73 fJ per step against the peer's 161 fJ, its
 control 35 fJ and its PDCR driver 16 fJ (`doc/runs/predecoder_corners.txt`). The plan's targets
 before layout (0.72 at tt and 0.77 elsewhere) are missed by 0.05 and 0.01, and `doc/failures.rst`
-records the attempts. The slice leakage at ff and 105 C is 20 times the stretch row, because every
-cell is built from low-VT devices.
+records the attempts. The slice leakage at ff and 105 C is 20 times the stretch row. The cells are
+built from sg13_lv, the kit's low-voltage core MOS, which comes with one threshold only.
 
 Two planted circuit faults are caught by CI. Removing the recycling driver's interlock
 (`tests/faults/no_interlock.patch`) fails `energy_ratio`, and taking DOUT straight from the sense
