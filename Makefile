@@ -18,7 +18,7 @@ COSIM := $(COSIM_TOPS:%=build/cosim/%.vvp)
 
 .PHONY: all cosim layout test check signoff pending march share-sweep predecoder-corners snm-fs-300 clean
 
-all: cosim layout
+all: cosim layout benches/cell_states.spice
 
 # Compile the co-simulated logic for ngspice's d_cosim (Icarus)
 cosim: $(COSIM)
@@ -26,6 +26,10 @@ cosim: $(COSIM)
 build/cosim/aardec_%_tb.vvp: tb/aardec_cosim_tb.sv tb/aardec_march_driver.sv $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s aardec_cosim_tb -Paardec_cosim_tb.BENCH='"$*"' -o $@ $^
+
+# Write the slice benches' cell start states
+benches/cell_states.spice: benches/cell_states.py
+	$(PYTHON) benches/cell_states.py --output $@
 
 # Draw the recycling predecoder
 layout: build/gds/aardec_crpd.gds

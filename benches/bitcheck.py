@@ -170,14 +170,53 @@ def crossings(waves, name, level, rising=None):
             for i in edges]
 
 
-def pdcr_lead(waves):
-    """Time from the first PDCR rise to the first address change after reset."""
+def pdcr_order(waves, accesses):
+    """Least lead of a PDCR rise over the change of G0 or G1 that it serves, and the pulse count.
+
+    An access that moves pair 0 needs one PDCR rise in the half access ahead of it, with PDCR
+    still high as G0 or G1 crosses. An access that moves only the upper pairs, or nothing,
+    must see no rise at all.
+    """
     half = supply_level(waves) / 2
     rises = crossings(waves, "v(pdcr)", half, rising=True)
-    changes = [t for bit in range(8) for t in crossings(waves, f"v(g{bit})", half)]
-    if not rises or not changes:
-        raise InputError("no PDCR rise or no address change in the run")
-    return min(changes) - rises[0]
+    starts = [access[1] for access in accesses]
+
+    # Give every address change to the access that it starts
+    pair0 = [[] for _ in starts]
+    for bit in range(8):
+        for time in crossings(waves, f"v(g{bit})", half):
+            owners = [k for k, start in enumerate(starts)
+                      if start - START_TOLERANCE_NS <= time <= start + PHASE_NS / 2]
+            if not owners:
+                raise InputError(f"G{bit} changes at {time:.3f} ns, off the access grid")
+            if bit < 2:
+                pair0[owners[0]].append(time)
+
+    # Match the PDCR rises to the accesses
+    placed = set()
+    leads = []
+    for k, start in enumerate(starts):
+        ahead = [rise for rise in rises if start - ACCESS_NS / 2 < rise <= start + ACCESS_NS / 2]
+        placed.update(ahead)
+        if not pair0[k]:
+            if ahead:
+                raise InputError(f"PDCR rises at {ahead[0]:.3f} ns before access {k}, "
+                                 f"which leaves pair 0 alone")
+            continue
+        first = min(pair0[k])
+        if len(ahead) != 1 or ahead[0] >= first:
+            raise InputError(f"access {k} moves pair 0 at {first:.3f} ns with "
+                             f"{len([rise for rise in ahead if rise < first])} PDCR rises ahead of it")
+        if any(sample(waves, "v(pdcr)", time) <= half for time in pair0[k]):
+            raise InputError(f"PDCR is low as access {k} moves pair 0 at {first:.3f} ns")
+        leads.append(first - ahead[0])
+
+    stray = [rise for rise in rises if rise not in placed]
+    if stray:
+        raise InputError(f"PDCR rises at {stray[0]:.3f} ns, outside every access")
+    if not leads:
+        raise InputError("no access moves pair 0")
+    return min(leads), len(leads)
 
 
 def against(waves, index, word, at_ns, half):
@@ -220,12 +259,9 @@ def main(argv):
         print(f"bitcheck: {len(waves['time'])} time points, {len(accesses)} accesses")
         errors, checked, margin = check_bits(waves, accesses, mode)
         figures = {"bit_errors": errors, "bits_checked": checked, "dout_margin_mv": margin}
+        figures["pdcr_lead_ns"], figures["pdcr_pulses"] = pdcr_order(waves, accesses)
         if mode == "march":
             figures["slice_power_uw"] = slice_power(waves, accesses)
-            figures["pdcr_lead_ns"] = pdcr_lead(waves)
-            if figures["pdcr_lead_ns"] <= 0:
-                raise InputError(f"the first address change leads the first PDCR rise by "
-                                 f"{-figures['pdcr_lead_ns']:.3f} ns")
         else:
             figures["bl_diff_mv"] = bitline_split(waves, accesses)
     except InputError as error:

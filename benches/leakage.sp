@@ -80,262 +80,8 @@ xnext14 dout14 dout_next14 vddb 0 bench_buffer
 xnext15 dout15 dout_next15 vddb 0 bench_buffer
 
 * Start from a checkerboard
-.ic v(xslice.xarray.xrow0.xcell0.q)={vdd} v(xslice.xarray.xrow0.xcell0.qb)=0
-+ v(xslice.xarray.xrow0.xcell1.q)=0 v(xslice.xarray.xrow0.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell2.q)={vdd} v(xslice.xarray.xrow0.xcell2.qb)=0
-+ v(xslice.xarray.xrow0.xcell3.q)=0 v(xslice.xarray.xrow0.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell4.q)={vdd} v(xslice.xarray.xrow0.xcell4.qb)=0
-+ v(xslice.xarray.xrow0.xcell5.q)=0 v(xslice.xarray.xrow0.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell6.q)={vdd} v(xslice.xarray.xrow0.xcell6.qb)=0
-+ v(xslice.xarray.xrow0.xcell7.q)=0 v(xslice.xarray.xrow0.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell8.q)={vdd} v(xslice.xarray.xrow0.xcell8.qb)=0
-+ v(xslice.xarray.xrow0.xcell9.q)=0 v(xslice.xarray.xrow0.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell10.q)={vdd} v(xslice.xarray.xrow0.xcell10.qb)=0
-+ v(xslice.xarray.xrow0.xcell11.q)=0 v(xslice.xarray.xrow0.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell12.q)={vdd} v(xslice.xarray.xrow0.xcell12.qb)=0
-+ v(xslice.xarray.xrow0.xcell13.q)=0 v(xslice.xarray.xrow0.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow0.xcell14.q)={vdd} v(xslice.xarray.xrow0.xcell14.qb)=0
-+ v(xslice.xarray.xrow0.xcell15.q)=0 v(xslice.xarray.xrow0.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow1.xcell0.q)=0 v(xslice.xarray.xrow1.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell1.q)={vdd} v(xslice.xarray.xrow1.xcell1.qb)=0
-+ v(xslice.xarray.xrow1.xcell2.q)=0 v(xslice.xarray.xrow1.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell3.q)={vdd} v(xslice.xarray.xrow1.xcell3.qb)=0
-+ v(xslice.xarray.xrow1.xcell4.q)=0 v(xslice.xarray.xrow1.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell5.q)={vdd} v(xslice.xarray.xrow1.xcell5.qb)=0
-+ v(xslice.xarray.xrow1.xcell6.q)=0 v(xslice.xarray.xrow1.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell7.q)={vdd} v(xslice.xarray.xrow1.xcell7.qb)=0
-+ v(xslice.xarray.xrow1.xcell8.q)=0 v(xslice.xarray.xrow1.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell9.q)={vdd} v(xslice.xarray.xrow1.xcell9.qb)=0
-+ v(xslice.xarray.xrow1.xcell10.q)=0 v(xslice.xarray.xrow1.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell11.q)={vdd} v(xslice.xarray.xrow1.xcell11.qb)=0
-+ v(xslice.xarray.xrow1.xcell12.q)=0 v(xslice.xarray.xrow1.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell13.q)={vdd} v(xslice.xarray.xrow1.xcell13.qb)=0
-+ v(xslice.xarray.xrow1.xcell14.q)=0 v(xslice.xarray.xrow1.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow1.xcell15.q)={vdd} v(xslice.xarray.xrow1.xcell15.qb)=0
-.ic v(xslice.xarray.xrow2.xcell0.q)={vdd} v(xslice.xarray.xrow2.xcell0.qb)=0
-+ v(xslice.xarray.xrow2.xcell1.q)=0 v(xslice.xarray.xrow2.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell2.q)={vdd} v(xslice.xarray.xrow2.xcell2.qb)=0
-+ v(xslice.xarray.xrow2.xcell3.q)=0 v(xslice.xarray.xrow2.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell4.q)={vdd} v(xslice.xarray.xrow2.xcell4.qb)=0
-+ v(xslice.xarray.xrow2.xcell5.q)=0 v(xslice.xarray.xrow2.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell6.q)={vdd} v(xslice.xarray.xrow2.xcell6.qb)=0
-+ v(xslice.xarray.xrow2.xcell7.q)=0 v(xslice.xarray.xrow2.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell8.q)={vdd} v(xslice.xarray.xrow2.xcell8.qb)=0
-+ v(xslice.xarray.xrow2.xcell9.q)=0 v(xslice.xarray.xrow2.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell10.q)={vdd} v(xslice.xarray.xrow2.xcell10.qb)=0
-+ v(xslice.xarray.xrow2.xcell11.q)=0 v(xslice.xarray.xrow2.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell12.q)={vdd} v(xslice.xarray.xrow2.xcell12.qb)=0
-+ v(xslice.xarray.xrow2.xcell13.q)=0 v(xslice.xarray.xrow2.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow2.xcell14.q)={vdd} v(xslice.xarray.xrow2.xcell14.qb)=0
-+ v(xslice.xarray.xrow2.xcell15.q)=0 v(xslice.xarray.xrow2.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow3.xcell0.q)=0 v(xslice.xarray.xrow3.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell1.q)={vdd} v(xslice.xarray.xrow3.xcell1.qb)=0
-+ v(xslice.xarray.xrow3.xcell2.q)=0 v(xslice.xarray.xrow3.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell3.q)={vdd} v(xslice.xarray.xrow3.xcell3.qb)=0
-+ v(xslice.xarray.xrow3.xcell4.q)=0 v(xslice.xarray.xrow3.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell5.q)={vdd} v(xslice.xarray.xrow3.xcell5.qb)=0
-+ v(xslice.xarray.xrow3.xcell6.q)=0 v(xslice.xarray.xrow3.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell7.q)={vdd} v(xslice.xarray.xrow3.xcell7.qb)=0
-+ v(xslice.xarray.xrow3.xcell8.q)=0 v(xslice.xarray.xrow3.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell9.q)={vdd} v(xslice.xarray.xrow3.xcell9.qb)=0
-+ v(xslice.xarray.xrow3.xcell10.q)=0 v(xslice.xarray.xrow3.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell11.q)={vdd} v(xslice.xarray.xrow3.xcell11.qb)=0
-+ v(xslice.xarray.xrow3.xcell12.q)=0 v(xslice.xarray.xrow3.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell13.q)={vdd} v(xslice.xarray.xrow3.xcell13.qb)=0
-+ v(xslice.xarray.xrow3.xcell14.q)=0 v(xslice.xarray.xrow3.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow3.xcell15.q)={vdd} v(xslice.xarray.xrow3.xcell15.qb)=0
-.ic v(xslice.xarray.xrow4.xcell0.q)={vdd} v(xslice.xarray.xrow4.xcell0.qb)=0
-+ v(xslice.xarray.xrow4.xcell1.q)=0 v(xslice.xarray.xrow4.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell2.q)={vdd} v(xslice.xarray.xrow4.xcell2.qb)=0
-+ v(xslice.xarray.xrow4.xcell3.q)=0 v(xslice.xarray.xrow4.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell4.q)={vdd} v(xslice.xarray.xrow4.xcell4.qb)=0
-+ v(xslice.xarray.xrow4.xcell5.q)=0 v(xslice.xarray.xrow4.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell6.q)={vdd} v(xslice.xarray.xrow4.xcell6.qb)=0
-+ v(xslice.xarray.xrow4.xcell7.q)=0 v(xslice.xarray.xrow4.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell8.q)={vdd} v(xslice.xarray.xrow4.xcell8.qb)=0
-+ v(xslice.xarray.xrow4.xcell9.q)=0 v(xslice.xarray.xrow4.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell10.q)={vdd} v(xslice.xarray.xrow4.xcell10.qb)=0
-+ v(xslice.xarray.xrow4.xcell11.q)=0 v(xslice.xarray.xrow4.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell12.q)={vdd} v(xslice.xarray.xrow4.xcell12.qb)=0
-+ v(xslice.xarray.xrow4.xcell13.q)=0 v(xslice.xarray.xrow4.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow4.xcell14.q)={vdd} v(xslice.xarray.xrow4.xcell14.qb)=0
-+ v(xslice.xarray.xrow4.xcell15.q)=0 v(xslice.xarray.xrow4.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow5.xcell0.q)=0 v(xslice.xarray.xrow5.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell1.q)={vdd} v(xslice.xarray.xrow5.xcell1.qb)=0
-+ v(xslice.xarray.xrow5.xcell2.q)=0 v(xslice.xarray.xrow5.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell3.q)={vdd} v(xslice.xarray.xrow5.xcell3.qb)=0
-+ v(xslice.xarray.xrow5.xcell4.q)=0 v(xslice.xarray.xrow5.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell5.q)={vdd} v(xslice.xarray.xrow5.xcell5.qb)=0
-+ v(xslice.xarray.xrow5.xcell6.q)=0 v(xslice.xarray.xrow5.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell7.q)={vdd} v(xslice.xarray.xrow5.xcell7.qb)=0
-+ v(xslice.xarray.xrow5.xcell8.q)=0 v(xslice.xarray.xrow5.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell9.q)={vdd} v(xslice.xarray.xrow5.xcell9.qb)=0
-+ v(xslice.xarray.xrow5.xcell10.q)=0 v(xslice.xarray.xrow5.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell11.q)={vdd} v(xslice.xarray.xrow5.xcell11.qb)=0
-+ v(xslice.xarray.xrow5.xcell12.q)=0 v(xslice.xarray.xrow5.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell13.q)={vdd} v(xslice.xarray.xrow5.xcell13.qb)=0
-+ v(xslice.xarray.xrow5.xcell14.q)=0 v(xslice.xarray.xrow5.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow5.xcell15.q)={vdd} v(xslice.xarray.xrow5.xcell15.qb)=0
-.ic v(xslice.xarray.xrow6.xcell0.q)={vdd} v(xslice.xarray.xrow6.xcell0.qb)=0
-+ v(xslice.xarray.xrow6.xcell1.q)=0 v(xslice.xarray.xrow6.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell2.q)={vdd} v(xslice.xarray.xrow6.xcell2.qb)=0
-+ v(xslice.xarray.xrow6.xcell3.q)=0 v(xslice.xarray.xrow6.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell4.q)={vdd} v(xslice.xarray.xrow6.xcell4.qb)=0
-+ v(xslice.xarray.xrow6.xcell5.q)=0 v(xslice.xarray.xrow6.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell6.q)={vdd} v(xslice.xarray.xrow6.xcell6.qb)=0
-+ v(xslice.xarray.xrow6.xcell7.q)=0 v(xslice.xarray.xrow6.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell8.q)={vdd} v(xslice.xarray.xrow6.xcell8.qb)=0
-+ v(xslice.xarray.xrow6.xcell9.q)=0 v(xslice.xarray.xrow6.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell10.q)={vdd} v(xslice.xarray.xrow6.xcell10.qb)=0
-+ v(xslice.xarray.xrow6.xcell11.q)=0 v(xslice.xarray.xrow6.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell12.q)={vdd} v(xslice.xarray.xrow6.xcell12.qb)=0
-+ v(xslice.xarray.xrow6.xcell13.q)=0 v(xslice.xarray.xrow6.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow6.xcell14.q)={vdd} v(xslice.xarray.xrow6.xcell14.qb)=0
-+ v(xslice.xarray.xrow6.xcell15.q)=0 v(xslice.xarray.xrow6.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow7.xcell0.q)=0 v(xslice.xarray.xrow7.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell1.q)={vdd} v(xslice.xarray.xrow7.xcell1.qb)=0
-+ v(xslice.xarray.xrow7.xcell2.q)=0 v(xslice.xarray.xrow7.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell3.q)={vdd} v(xslice.xarray.xrow7.xcell3.qb)=0
-+ v(xslice.xarray.xrow7.xcell4.q)=0 v(xslice.xarray.xrow7.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell5.q)={vdd} v(xslice.xarray.xrow7.xcell5.qb)=0
-+ v(xslice.xarray.xrow7.xcell6.q)=0 v(xslice.xarray.xrow7.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell7.q)={vdd} v(xslice.xarray.xrow7.xcell7.qb)=0
-+ v(xslice.xarray.xrow7.xcell8.q)=0 v(xslice.xarray.xrow7.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell9.q)={vdd} v(xslice.xarray.xrow7.xcell9.qb)=0
-+ v(xslice.xarray.xrow7.xcell10.q)=0 v(xslice.xarray.xrow7.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell11.q)={vdd} v(xslice.xarray.xrow7.xcell11.qb)=0
-+ v(xslice.xarray.xrow7.xcell12.q)=0 v(xslice.xarray.xrow7.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell13.q)={vdd} v(xslice.xarray.xrow7.xcell13.qb)=0
-+ v(xslice.xarray.xrow7.xcell14.q)=0 v(xslice.xarray.xrow7.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow7.xcell15.q)={vdd} v(xslice.xarray.xrow7.xcell15.qb)=0
-.ic v(xslice.xarray.xrow8.xcell0.q)={vdd} v(xslice.xarray.xrow8.xcell0.qb)=0
-+ v(xslice.xarray.xrow8.xcell1.q)=0 v(xslice.xarray.xrow8.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell2.q)={vdd} v(xslice.xarray.xrow8.xcell2.qb)=0
-+ v(xslice.xarray.xrow8.xcell3.q)=0 v(xslice.xarray.xrow8.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell4.q)={vdd} v(xslice.xarray.xrow8.xcell4.qb)=0
-+ v(xslice.xarray.xrow8.xcell5.q)=0 v(xslice.xarray.xrow8.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell6.q)={vdd} v(xslice.xarray.xrow8.xcell6.qb)=0
-+ v(xslice.xarray.xrow8.xcell7.q)=0 v(xslice.xarray.xrow8.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell8.q)={vdd} v(xslice.xarray.xrow8.xcell8.qb)=0
-+ v(xslice.xarray.xrow8.xcell9.q)=0 v(xslice.xarray.xrow8.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell10.q)={vdd} v(xslice.xarray.xrow8.xcell10.qb)=0
-+ v(xslice.xarray.xrow8.xcell11.q)=0 v(xslice.xarray.xrow8.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell12.q)={vdd} v(xslice.xarray.xrow8.xcell12.qb)=0
-+ v(xslice.xarray.xrow8.xcell13.q)=0 v(xslice.xarray.xrow8.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow8.xcell14.q)={vdd} v(xslice.xarray.xrow8.xcell14.qb)=0
-+ v(xslice.xarray.xrow8.xcell15.q)=0 v(xslice.xarray.xrow8.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow9.xcell0.q)=0 v(xslice.xarray.xrow9.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell1.q)={vdd} v(xslice.xarray.xrow9.xcell1.qb)=0
-+ v(xslice.xarray.xrow9.xcell2.q)=0 v(xslice.xarray.xrow9.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell3.q)={vdd} v(xslice.xarray.xrow9.xcell3.qb)=0
-+ v(xslice.xarray.xrow9.xcell4.q)=0 v(xslice.xarray.xrow9.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell5.q)={vdd} v(xslice.xarray.xrow9.xcell5.qb)=0
-+ v(xslice.xarray.xrow9.xcell6.q)=0 v(xslice.xarray.xrow9.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell7.q)={vdd} v(xslice.xarray.xrow9.xcell7.qb)=0
-+ v(xslice.xarray.xrow9.xcell8.q)=0 v(xslice.xarray.xrow9.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell9.q)={vdd} v(xslice.xarray.xrow9.xcell9.qb)=0
-+ v(xslice.xarray.xrow9.xcell10.q)=0 v(xslice.xarray.xrow9.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell11.q)={vdd} v(xslice.xarray.xrow9.xcell11.qb)=0
-+ v(xslice.xarray.xrow9.xcell12.q)=0 v(xslice.xarray.xrow9.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell13.q)={vdd} v(xslice.xarray.xrow9.xcell13.qb)=0
-+ v(xslice.xarray.xrow9.xcell14.q)=0 v(xslice.xarray.xrow9.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow9.xcell15.q)={vdd} v(xslice.xarray.xrow9.xcell15.qb)=0
-.ic v(xslice.xarray.xrow10.xcell0.q)={vdd} v(xslice.xarray.xrow10.xcell0.qb)=0
-+ v(xslice.xarray.xrow10.xcell1.q)=0 v(xslice.xarray.xrow10.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell2.q)={vdd} v(xslice.xarray.xrow10.xcell2.qb)=0
-+ v(xslice.xarray.xrow10.xcell3.q)=0 v(xslice.xarray.xrow10.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell4.q)={vdd} v(xslice.xarray.xrow10.xcell4.qb)=0
-+ v(xslice.xarray.xrow10.xcell5.q)=0 v(xslice.xarray.xrow10.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell6.q)={vdd} v(xslice.xarray.xrow10.xcell6.qb)=0
-+ v(xslice.xarray.xrow10.xcell7.q)=0 v(xslice.xarray.xrow10.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell8.q)={vdd} v(xslice.xarray.xrow10.xcell8.qb)=0
-+ v(xslice.xarray.xrow10.xcell9.q)=0 v(xslice.xarray.xrow10.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell10.q)={vdd} v(xslice.xarray.xrow10.xcell10.qb)=0
-+ v(xslice.xarray.xrow10.xcell11.q)=0 v(xslice.xarray.xrow10.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell12.q)={vdd} v(xslice.xarray.xrow10.xcell12.qb)=0
-+ v(xslice.xarray.xrow10.xcell13.q)=0 v(xslice.xarray.xrow10.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow10.xcell14.q)={vdd} v(xslice.xarray.xrow10.xcell14.qb)=0
-+ v(xslice.xarray.xrow10.xcell15.q)=0 v(xslice.xarray.xrow10.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow11.xcell0.q)=0 v(xslice.xarray.xrow11.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell1.q)={vdd} v(xslice.xarray.xrow11.xcell1.qb)=0
-+ v(xslice.xarray.xrow11.xcell2.q)=0 v(xslice.xarray.xrow11.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell3.q)={vdd} v(xslice.xarray.xrow11.xcell3.qb)=0
-+ v(xslice.xarray.xrow11.xcell4.q)=0 v(xslice.xarray.xrow11.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell5.q)={vdd} v(xslice.xarray.xrow11.xcell5.qb)=0
-+ v(xslice.xarray.xrow11.xcell6.q)=0 v(xslice.xarray.xrow11.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell7.q)={vdd} v(xslice.xarray.xrow11.xcell7.qb)=0
-+ v(xslice.xarray.xrow11.xcell8.q)=0 v(xslice.xarray.xrow11.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell9.q)={vdd} v(xslice.xarray.xrow11.xcell9.qb)=0
-+ v(xslice.xarray.xrow11.xcell10.q)=0 v(xslice.xarray.xrow11.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell11.q)={vdd} v(xslice.xarray.xrow11.xcell11.qb)=0
-+ v(xslice.xarray.xrow11.xcell12.q)=0 v(xslice.xarray.xrow11.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell13.q)={vdd} v(xslice.xarray.xrow11.xcell13.qb)=0
-+ v(xslice.xarray.xrow11.xcell14.q)=0 v(xslice.xarray.xrow11.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow11.xcell15.q)={vdd} v(xslice.xarray.xrow11.xcell15.qb)=0
-.ic v(xslice.xarray.xrow12.xcell0.q)={vdd} v(xslice.xarray.xrow12.xcell0.qb)=0
-+ v(xslice.xarray.xrow12.xcell1.q)=0 v(xslice.xarray.xrow12.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell2.q)={vdd} v(xslice.xarray.xrow12.xcell2.qb)=0
-+ v(xslice.xarray.xrow12.xcell3.q)=0 v(xslice.xarray.xrow12.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell4.q)={vdd} v(xslice.xarray.xrow12.xcell4.qb)=0
-+ v(xslice.xarray.xrow12.xcell5.q)=0 v(xslice.xarray.xrow12.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell6.q)={vdd} v(xslice.xarray.xrow12.xcell6.qb)=0
-+ v(xslice.xarray.xrow12.xcell7.q)=0 v(xslice.xarray.xrow12.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell8.q)={vdd} v(xslice.xarray.xrow12.xcell8.qb)=0
-+ v(xslice.xarray.xrow12.xcell9.q)=0 v(xslice.xarray.xrow12.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell10.q)={vdd} v(xslice.xarray.xrow12.xcell10.qb)=0
-+ v(xslice.xarray.xrow12.xcell11.q)=0 v(xslice.xarray.xrow12.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell12.q)={vdd} v(xslice.xarray.xrow12.xcell12.qb)=0
-+ v(xslice.xarray.xrow12.xcell13.q)=0 v(xslice.xarray.xrow12.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow12.xcell14.q)={vdd} v(xslice.xarray.xrow12.xcell14.qb)=0
-+ v(xslice.xarray.xrow12.xcell15.q)=0 v(xslice.xarray.xrow12.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow13.xcell0.q)=0 v(xslice.xarray.xrow13.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell1.q)={vdd} v(xslice.xarray.xrow13.xcell1.qb)=0
-+ v(xslice.xarray.xrow13.xcell2.q)=0 v(xslice.xarray.xrow13.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell3.q)={vdd} v(xslice.xarray.xrow13.xcell3.qb)=0
-+ v(xslice.xarray.xrow13.xcell4.q)=0 v(xslice.xarray.xrow13.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell5.q)={vdd} v(xslice.xarray.xrow13.xcell5.qb)=0
-+ v(xslice.xarray.xrow13.xcell6.q)=0 v(xslice.xarray.xrow13.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell7.q)={vdd} v(xslice.xarray.xrow13.xcell7.qb)=0
-+ v(xslice.xarray.xrow13.xcell8.q)=0 v(xslice.xarray.xrow13.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell9.q)={vdd} v(xslice.xarray.xrow13.xcell9.qb)=0
-+ v(xslice.xarray.xrow13.xcell10.q)=0 v(xslice.xarray.xrow13.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell11.q)={vdd} v(xslice.xarray.xrow13.xcell11.qb)=0
-+ v(xslice.xarray.xrow13.xcell12.q)=0 v(xslice.xarray.xrow13.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell13.q)={vdd} v(xslice.xarray.xrow13.xcell13.qb)=0
-+ v(xslice.xarray.xrow13.xcell14.q)=0 v(xslice.xarray.xrow13.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow13.xcell15.q)={vdd} v(xslice.xarray.xrow13.xcell15.qb)=0
-.ic v(xslice.xarray.xrow14.xcell0.q)={vdd} v(xslice.xarray.xrow14.xcell0.qb)=0
-+ v(xslice.xarray.xrow14.xcell1.q)=0 v(xslice.xarray.xrow14.xcell1.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell2.q)={vdd} v(xslice.xarray.xrow14.xcell2.qb)=0
-+ v(xslice.xarray.xrow14.xcell3.q)=0 v(xslice.xarray.xrow14.xcell3.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell4.q)={vdd} v(xslice.xarray.xrow14.xcell4.qb)=0
-+ v(xslice.xarray.xrow14.xcell5.q)=0 v(xslice.xarray.xrow14.xcell5.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell6.q)={vdd} v(xslice.xarray.xrow14.xcell6.qb)=0
-+ v(xslice.xarray.xrow14.xcell7.q)=0 v(xslice.xarray.xrow14.xcell7.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell8.q)={vdd} v(xslice.xarray.xrow14.xcell8.qb)=0
-+ v(xslice.xarray.xrow14.xcell9.q)=0 v(xslice.xarray.xrow14.xcell9.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell10.q)={vdd} v(xslice.xarray.xrow14.xcell10.qb)=0
-+ v(xslice.xarray.xrow14.xcell11.q)=0 v(xslice.xarray.xrow14.xcell11.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell12.q)={vdd} v(xslice.xarray.xrow14.xcell12.qb)=0
-+ v(xslice.xarray.xrow14.xcell13.q)=0 v(xslice.xarray.xrow14.xcell13.qb)={vdd}
-+ v(xslice.xarray.xrow14.xcell14.q)={vdd} v(xslice.xarray.xrow14.xcell14.qb)=0
-+ v(xslice.xarray.xrow14.xcell15.q)=0 v(xslice.xarray.xrow14.xcell15.qb)={vdd}
-.ic v(xslice.xarray.xrow15.xcell0.q)=0 v(xslice.xarray.xrow15.xcell0.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell1.q)={vdd} v(xslice.xarray.xrow15.xcell1.qb)=0
-+ v(xslice.xarray.xrow15.xcell2.q)=0 v(xslice.xarray.xrow15.xcell2.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell3.q)={vdd} v(xslice.xarray.xrow15.xcell3.qb)=0
-+ v(xslice.xarray.xrow15.xcell4.q)=0 v(xslice.xarray.xrow15.xcell4.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell5.q)={vdd} v(xslice.xarray.xrow15.xcell5.qb)=0
-+ v(xslice.xarray.xrow15.xcell6.q)=0 v(xslice.xarray.xrow15.xcell6.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell7.q)={vdd} v(xslice.xarray.xrow15.xcell7.qb)=0
-+ v(xslice.xarray.xrow15.xcell8.q)=0 v(xslice.xarray.xrow15.xcell8.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell9.q)={vdd} v(xslice.xarray.xrow15.xcell9.qb)=0
-+ v(xslice.xarray.xrow15.xcell10.q)=0 v(xslice.xarray.xrow15.xcell10.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell11.q)={vdd} v(xslice.xarray.xrow15.xcell11.qb)=0
-+ v(xslice.xarray.xrow15.xcell12.q)=0 v(xslice.xarray.xrow15.xcell12.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell13.q)={vdd} v(xslice.xarray.xrow15.xcell13.qb)=0
-+ v(xslice.xarray.xrow15.xcell14.q)=0 v(xslice.xarray.xrow15.xcell14.qb)={vdd}
-+ v(xslice.xarray.xrow15.xcell15.q)={vdd} v(xslice.xarray.xrow15.xcell15.qb)=0
+.param cell_q_even={vdd} cell_q_odd=0
+.include $ROOT/benches/cell_states.spice
 
 * Set the output latches, which hold with no input while idle, so that the operating
 * point cannot leave them at mid-rail

@@ -9,6 +9,13 @@ vg0 g0s 0 pwl(0 0 20n 0 20.05n {vdd} 60n {vdd} 60.05n 0 100n 0 100.05n {vdd}
 + 140n {vdd} 140.05n 0 180n 0 180.05n {vdd})
 vg1 g1s 0 pwl(0 0 40n 0 40.05n {vdd} 120n {vdd} 120.05n 0 200n 0 200.05n {vdd})
 
+* PDCR from 2.5 ns before to 7.5 ns after each step that changes pair 0
+* The steps at 80 and 160 ns leave pair 0 alone and get no pulse, as from the sequencer.
+vpdcrs pdcrs 0 pwl(0 0 17.5n 0 17.55n {vdd} 27.5n {vdd} 27.55n 0 37.5n 0 37.55n {vdd} 47.5n {vdd}
++ 47.55n 0 57.5n 0 57.55n {vdd} 67.5n {vdd} 67.55n 0 97.5n 0 97.55n {vdd} 107.5n {vdd} 107.55n 0
++ 117.5n 0 117.55n {vdd} 127.5n {vdd} 127.55n 0 137.5n 0 137.55n {vdd} 147.5n {vdd} 147.55n 0
++ 177.5n 0 177.55n {vdd} 187.5n {vdd} 187.55n 0 197.5n 0 197.55n {vdd} 207.5n {vdd} 207.55n 0)
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,7 +8,11 @@ import numpy as np
 
 WAVES = "predecoder_waves.txt"
 WARMUP_STEPS = 1
+FIRST_STEP = 20e-9
+STEP_PERIOD = 20e-9
 CHANGE_DELAY = 2.5e-9
+SHARE_TIME = 7.5e-9
+EDGE_TOLERANCE = 0.3e-9
 EARLY_WINDOW = 300e-12
 COLUMNS = ["v(g0s)", "v(g1s)", "v(g0r)", "v(g1r)", "v(pdcrs)", "v(vline)", "v(l0)", "v(l1)", "v(l2)", "v(l3)",
            "i(vline)", "i(vctrl)", "i(vpdcr)", "i(vpeer)", "i(vpin)"]
@@ -74,20 +78,44 @@ def analyse(waves):
     if not 0.9 < vdd < 1.5:
         raise ValueError(f"supply of {vdd} V is out of range")
 
+    # Cut steps on the address grid, from where PDCR would rise to where it would rise next
+    starts = FIRST_STEP - CHANGE_DELAY + STEP_PERIOD * np.arange(int(time[-1] / STEP_PERIOD) + 1)
+    starts = starts[starts + STEP_PERIOD <= time[-1] + 1e-12]
+    if len(starts) < WARMUP_STEPS + 1:
+        raise ValueError("the run is too short for one measured step")
+
+    # Refuse address edges off the grid
+    for name in ("v(g0s)", "v(g1s)"):
+        for rising in (True, False):
+            for edge in crossings(time, waves[name], vdd / 2, rising):
+                offset = (edge - FIRST_STEP) % STEP_PERIOD
+                if min(offset, STEP_PERIOD - offset) > EDGE_TOLERANCE:
+                    raise ValueError(f"{name} moves at {edge * 1e9:.2f} ns, off the {STEP_PERIOD * 1e9:.0f} ns grid")
+
     rises = crossings(time, waves["v(pdcrs)"], vdd / 2, rising=True)
     falls = crossings(time, waves["v(pdcrs)"], vdd / 2, rising=False)
-    if len(rises) < WARMUP_STEPS + 2:
-        raise ValueError("too few PDCR pulses for one measured step")
 
-    # Walk the measured steps, PDCR rise to PDCR rise
     steps = []
-    for start, stop in zip(rises[WARMUP_STEPS:-1], rises[WARMUP_STEPS + 1:]):
+    for number, start in enumerate(starts):
+        stop = start + STEP_PERIOD
         change = start + CHANGE_DELAY
-        share_end = falls[falls > start]
-        if len(share_end) == 0 or share_end[0] > stop:
-            raise ValueError(f"no PDCR fall in the step from {start * 1e9:.2f} ns")
-        step = {"change": change, "share_end": share_end[0],
-                "old": code_at(waves, change - 1e-9, vdd), "new": code_at(waves, change + 1e-9, vdd)}
+        old = code_at(waves, change - 1e-9, vdd)
+        new = code_at(waves, change + 1e-9, vdd)
+
+        # Check the bench's PDCR drive against the sequencer's rule
+        step_rises = rises[(rises >= start - EDGE_TOLERANCE) & (rises < stop - EDGE_TOLERANCE)]
+        step_falls = falls[(falls >= start) & (falls < stop)]
+        if old != new:
+            if (len(step_rises) != 1 or len(step_falls) != 1 or abs(step_rises[0] - start) > EDGE_TOLERANCE
+                    or abs(step_falls[0] - change - SHARE_TIME) > EDGE_TOLERANCE):
+                raise ValueError(f"PDCR is not high from {start * 1e9:.2f} to {(change + SHARE_TIME) * 1e9:.2f} ns "
+                                 f"around the change of pair 0 at {change * 1e9:.2f} ns")
+        elif len(step_rises) or len(step_falls) or np.interp(change, time, waves["v(pdcrs)"]) > vdd / 2:
+            raise ValueError(f"PDCR pulses around the step at {change * 1e9:.2f} ns, which leaves pair 0 alone")
+        if number < WARMUP_STEPS:
+            continue
+
+        step = {"change": change, "old": old, "new": new}
         for source in ("vline", "vctrl", "vpdcr", "vpeer"):
             step[source] = -vdd * integral(time, waves[f"i({source})"], start, stop)
         step["pin"] = vdd * integral(time, np.maximum(waves["i(vpin)"], 0), start, stop)
@@ -95,16 +123,18 @@ def analyse(waves):
         # Take the charge just after the address reaches the core, where a closing switch would
         # meet output devices still on
         edge = pin_change(waves, change, vdd)
-        if edge is None and step["old"] != step["new"]:
+        if edge is None and old != new:
             raise ValueError(f"the address change at {change * 1e9:.2f} ns never reaches the core")
         if edge is not None:
             step["early_line"] = -integral(time, waves["i(vline)"], edge, edge + EARLY_WINDOW)
             step["early"] = -integral(time, waves["i(vline)"] + waves["i(vctrl)"] + waves["i(vpdcr)"],
                                       edge, edge + EARLY_WINDOW)
+
+        # Read the old and new lines of the trace at the PDCR fall
         step["levels"] = {}
-        if step["old"] != step["new"]:
-            for line in (step["old"], step["new"]):
-                level = np.interp(step["share_end"], time, waves[f"v(l{line})"]) / vdd
+        if old != new:
+            for line in (old, new):
+                level = np.interp(step_falls[0], time, waves[f"v(l{line})"]) / vdd
                 step["levels"][line] = float(level)
         steps.append(step)
     return vdd, steps

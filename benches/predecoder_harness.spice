@@ -1,5 +1,5 @@
 * Predecoder bench harness
-* The deck adds the low-pair address sources g0s and g1s and the run length.
+* The deck adds the low-pair address sources g0s and g1s, the PDCR source pdcrs and the run length.
 
 * Supplies
 vline vline 0 {vdd}
@@ -8,9 +8,6 @@ vpdcr vpdcr 0 {vdd}
 vpeer vpeer 0 {vdd}
 vbench vbench 0 {vdd}
 vrows vrows 0 {vdd}
-
-* PDCR from 2.5 ns before each step to 7.5 ns after it
-vpdcrs pdcrs 0 pulse(0 {vdd} 17.5n 50p 50p 9.95n 20n)
 
 * Source buffers, PDCR on the recycling predecoder's own supply
 xbg0r g0s g0r vbench 0 bench_buffer
@@ -31,10 +28,21 @@ xlr1 l1 vrows 0 aardec_pdl_load n=64
 xlr2 l2 vrows 0 aardec_pdl_load n=64
 xlr3 l3 vrows 0 aardec_pdl_load n=64
 
-* Conventional peer, with 20 um of input wire as on the recycling core
-cg0p g0p 0 {4f*wire_c}
-cg1p g1p 0 {4f*wire_c}
+* Conventional peer
+* Its nets carry the total capacitance of the matching nets extracted from the drawn aardec_crpd
+* (signoff extract signoff/aardec_crpd.toml aardec_crpd), lumped to ground. The decode nets are
+* inside aardec_pd and carry none.
+
+* Inputs, as the core's G0 and G1 routes
+cg0p g0p 0 10.3f
+cg1p g1p 0 10.4f
 xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd
+
+* Outputs, as the core's L1 up to its line load
+cp0 p0 0 0.8f
+cp1 p1 0 0.8f
+cp2 p2 0 0.8f
+cp3 p3 0 0.8f
 xlp0 p0 vrows 0 aardec_pdl_load n=64
 xlp1 p1 vrows 0 aardec_pdl_load n=64
 xlp2 p2 vrows 0 aardec_pdl_load n=64

@@ -1,7 +1,7 @@
 * Two-line share sweep of the recycling driver
 
 .include $ROOT/benches/bench_buffer.spice
-.param wsw=1.2u lsw=0.35u
+.param wsw=1.05u lsw=0.35u
 
 * Supplies
 vline vline 0 {vdd}
@@ -39,9 +39,9 @@ xlb lineb vline 0 aardec_pdl_load n=64
 set num_threads=1
 let vh = 0
 
-* Sweep the share switch
-foreach lsize 250n 350n 500n 1000n
-  foreach wsize 600n 900n 1200n 2400n
+* Sweep the share switch around 0.9/0.35 um
+foreach lsize 250n 300n 350n 420n 500n
+  foreach wsize 600n 750n 900n 1050n 1200n
     alterparam wsw = $wsize
     alterparam lsw = $lsize
     reset

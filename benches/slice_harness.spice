@@ -1,12 +1,15 @@
 * Slice bench harness
-* The deck adds the logic (alogic), the other rows' levels (other_bl, other_blb) and the cell states.
+* The deck adds the logic (alogic), the other rows' levels (other_bl, other_blb) and the cell
+* states (cell_states.spice with its two parameters).
 
 * Supplies, the bench buffers and loads on their own source
 vsupply vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
 * Clock and reset through 50 ohm into the logic
-* Reset is released in the high half of a clock cycle, and access k starts at 10 + 20k ns.
+* Hold reset over the rising edge at 5 ns, because Icarus sees no reset edge at time zero and
+* only that clock edge sets the registers. The sequencer then leaves phase 3 at the second
+* rising edge after the release, so access k starts at 15 + 20k ns.
 vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
 rclock clock_source clock 50
 cclock clock 0 20f

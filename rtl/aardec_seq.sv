@@ -5,6 +5,7 @@ module aardec_seq (
   input  logic clk,
   input  logic reset,
   input  logic write,
+  input  logic pair0_change,
   output logic start,
   output logic pdcr,
   output logic wle,
@@ -22,13 +23,14 @@ module aardec_seq (
 
   phase_t phase;
   phase_t phase_next;
+  logic   armed;
   logic   running;
   logic   running_next;
   logic   write_access;
 
-  // Wait in phase 3 until PDCR is up, so the first address change after reset
-  // always follows a PDCR rise.
-  assign start = (phase == PHASE3) && pdcr;
+  // Leave phase 3 from the second rising edge after reset on. The start waits for
+  // no PDCR rise, because a first address that leaves pair 0 alone raises none.
+  assign start = (phase == PHASE3) && armed;
   assign running_next = running || start;
 
   // Step the Gray phase counter
@@ -45,6 +47,7 @@ module aardec_seq (
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       phase        <= PHASE3;
+      armed        <= 1'b0;
       running      <= 1'b0;
       write_access <= 1'b0;
       preb         <= 1'b0;
@@ -53,6 +56,7 @@ module aardec_seq (
       we           <= 1'b0;
     end else begin
       phase   <= phase_next;
+      armed   <= 1'b1;
       running <= running_next;
       if (start)
         write_access <= write;
@@ -63,12 +67,16 @@ module aardec_seq (
     end
   end
 
-  // Raise PDCR at mid-phase 3 and drop it at mid-phase 1
+  // Decide PDCR at mid-phase 3 and hold the decision until mid-phase 1. The next
+  // address is valid half a phase ahead of the address register's edge, and PDCR
+  // rises only when that address moves pair 0.
   always_ff @(negedge clk or posedge reset) begin
     if (reset)
       pdcr <= 1'b0;
-    else
-      pdcr <= (phase == PHASE3) || (phase == PHASE0);
+    else if (phase == PHASE3)
+      pdcr <= pair0_change;
+    else if (phase != PHASE0)
+      pdcr <= 1'b0;
   end
 
 endmodule

@@ -20,17 +20,18 @@ module aardec_cosim_tb (
   logic [15:0] data;
   logic        write;
   logic        start;
+  logic        pair0_change;
 
   aardec_march_driver #(.PROGRAM(BENCH)) driver (
     .clk, .reset, .start, .address, .write, .din(data)
   );
 
   aardec_gray #(.WIDTH(8)) gray_register (
-    .clk, .reset, .load(start), .binary(address), .gray
+    .clk, .reset, .load(start), .binary(address), .gray, .pair0_change
   );
 
   aardec_seq sequencer (
-    .clk, .reset, .write, .start, .pdcr, .wle, .preb, .sae, .we
+    .clk, .reset, .write, .pair0_change, .start, .pdcr, .wle, .preb, .sae, .we
   );
 
   // Map bit by bit. d_cosim hands out the leftmost bit of a port first, so the

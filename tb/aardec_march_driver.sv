@@ -63,6 +63,8 @@ module aardec_march_driver #(
       $fatal(1, "cannot open %s", trace_name);
   end
 
+  // Present the next access from the start of the one before it, because the
+  // sequencer takes its PDCR decision from this address at mid-phase 3
   assign next    = (PROGRAM == "read") ? read_access(step) : march_access(step);
   assign address = next.address;
   assign write   = next.write;

@@ -54,11 +54,19 @@ def build_waves(accesses, end_ns):
     # Supply current of 0.25 mA over the reads and 0.5 mA elsewhere
     waves["i(vsupply)"] = np.full_like(time, -0.5e-3)
 
-    # PDCR first rises at 22.5 ns, the address first moves one access later
-    waves["v(pdcr)"] = np.where(time >= 22.5, VDD, 0.0)
+    # Move G 0.2 ns into each access, and pulse PDCR from mid-phase 3 to mid-phase 1
+    # around every step that moves pair 0
+    gray = np.zeros(time.size, dtype=int)
+    pdcr = np.zeros_like(time)
+    previous = 0
+    for index, start, op, row, word in accesses:
+        gray[time >= start + 0.2] = row
+        if (row ^ previous) & 3:
+            pdcr[(time >= start - 2.5) & (time < start + 7.5)] = VDD
+        previous = row
+    waves["v(pdcr)"] = pdcr
     for bit in range(8):
-        waves[f"v(g{bit})"] = np.zeros_like(time)
-    waves["v(g0)"] = np.where(time >= FIRST_ACCESS_NS + 20.2, VDD, 0.0)
+        waves[f"v(g{bit})"] = VDD * ((gray >> bit) & 1)
 
     # SAE at every phase 3, bitlines split by 150 mV for ones and 120 mV for zeros
     sae = np.zeros_like(time)
@@ -132,7 +140,8 @@ def test_march_known_answer(march):
     assert values["bits_checked"] == 512
     assert values["dout_margin_mv"] == pytest.approx(600.0, abs=0.1)
     assert values["slice_power_uw"] == pytest.approx(300.0, rel=1e-3)
-    assert values["pdcr_lead_ns"] == pytest.approx(22.7, abs=0.05)
+    assert values["pdcr_lead_ns"] == pytest.approx(2.7, abs=0.05)
+    assert values["pdcr_pulses"] == 48
 
 
 @pytest.mark.parametrize("read", [16, 63])
@@ -200,6 +209,8 @@ def test_read_known_answer(tmp_path):
     assert values["bits_checked"] == 32
     assert values["dout_margin_mv"] == pytest.approx(600.0, abs=0.1)
     assert values["bl_diff_mv"] == pytest.approx(120.0, abs=0.5)
+    assert values["pdcr_lead_ns"] == pytest.approx(2.7, abs=0.05)
+    assert values["pdcr_pulses"] == 1
 
 
 def read_case(tmp_path, ones_split, zeros_split):
@@ -322,11 +333,92 @@ def test_late_access_start_fails(march):
     assert run(folder, "march").returncode != 0
 
 
-def test_address_change_ahead_of_pdcr_fails(march):
-    folder, accesses, waves = march
-    print("raising PDCR first at 50 ns, after the first address change")
-    waves["v(pdcr)"] = np.where(waves["time"] >= 50.0, VDD, 0.0)
+def pulse(waves, start_ns, end_ns, level):
+    time = waves["time"]
+    waves["v(pdcr)"][(time >= start_ns) & (time < end_ns)] = level
+
+
+def check_order_fails(folder, accesses, waves, message):
     save_march(folder, accesses, waves)
     result = run(folder, "march")
+    print(result.stderr.strip())
     assert result.returncode != 0
-    assert "leads the first PDCR rise" in result.stderr
+    assert message in result.stderr
+    assert "bit_errors" not in result.stdout
+
+
+def test_pair0_change_without_pdcr_fails(march):
+    folder, accesses, waves = march
+    print("dropping the PDCR pulse ahead of access 5, Gray 0110 to 0111")
+    start = accesses[5][1]
+    pulse(waves, start - 2.5, start + 7.5, 0.0)
+    check_order_fails(folder, accesses, waves, "access 5 moves pair 0")
+
+
+def test_pdcr_after_the_address_change_fails(march):
+    folder, accesses, waves = march
+    print("raising PDCR for access 5 half a nanosecond after its address change")
+    start = accesses[5][1]
+    pulse(waves, start - 2.5, start + 0.5, 0.0)
+    check_order_fails(folder, accesses, waves, "access 5 moves pair 0")
+
+
+def test_pdcr_low_at_the_address_change_fails(march):
+    folder, accesses, waves = march
+    print("dropping PDCR 0.5 ns ahead of the address change of access 5")
+    start = accesses[5][1]
+    pulse(waves, start - 0.5, start + 7.5, 0.0)
+    check_order_fails(folder, accesses, waves, "PDCR is low as access 5")
+
+
+def test_pdcr_held_high_over_many_changes_fails(march):
+    folder, accesses, waves = march
+    print("holding PDCR high from its first rise to the end")
+    pulse(waves, accesses[1][1] - 2.5, waves["time"][-1] + 1.0, VDD)
+    check_order_fails(folder, accesses, waves, "moves pair 0")
+
+
+def test_pdcr_before_an_upper_pair_step_fails(march):
+    folder, accesses, waves = march
+    print("pulsing PDCR ahead of access 4, Gray 0010 to 0110")
+    start = accesses[4][1]
+    pulse(waves, start - 2.5, start + 7.5, VDD)
+    check_order_fails(folder, accesses, waves, "before access 4, which leaves pair 0 alone")
+
+
+def test_pdcr_before_the_first_access_from_gray_0_fails(march):
+    folder, accesses, waves = march
+    print("pulsing PDCR ahead of access 0, Gray 0 after reset")
+    start = accesses[0][1]
+    pulse(waves, start - 2.5, start + 7.5, VDD)
+    check_order_fails(folder, accesses, waves, "before access 0, which leaves pair 0 alone")
+
+
+def test_pdcr_before_a_repeated_address_fails(tmp_path):
+    print("pulsing PDCR ahead of read access 2, which repeats the row")
+    read_case(tmp_path, 0.150, 0.120)
+    waves = bitcheck.load_waves(tmp_path / "read.dat")
+    start = bitcheck.load_trace(tmp_path / "read_trace.txt")[2][1]
+    pulse(waves, start - 2.5, start + 7.5, VDD)
+    write_waves(tmp_path / "read.dat", waves)
+    result = run(tmp_path, "read")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "before access 2, which leaves pair 0 alone" in result.stderr
+
+
+def test_address_change_off_the_access_grid_fails(march):
+    folder, accesses, waves = march
+    print("moving G2 in phase 2 of access 10")
+    time = waves["time"]
+    start = accesses[10][1]
+    waves["v(g2)"][(time >= start + 12.0) & (time < start + 13.0)] = VDD - waves["v(g2)"][time >= start + 12.0][0]
+    check_order_fails(folder, accesses, waves, "off the access grid")
+
+
+@pytest.mark.parametrize("name", ["v(pdcr)", "v(g1)"])
+def test_missing_order_waveform_fails(march, name):
+    folder, accesses, waves = march
+    print(f"leaving {name} out of the waveform file")
+    del waves[name]
+    check_order_fails(folder, accesses, waves, f"waveform {name} is missing")

@@ -16,7 +16,7 @@ CODES = [0, 1, 3, 3, 2]
 
 
 def write_waves(folder, levels, line_current=1e-4, peer_current=2e-4, early_currents=None, columns=None,
-                stuck_pins=False):
+                stuck_pins=False, flipped_pulses=(), pulse_shift=0.0, quiet_repeats=False, pdcr_current=0.0):
     """Write a synthetic wrdata file: a known trace, known currents and known shared levels."""
     time = np.arange(0, (STEPS + 1) * PERIOD + 18e-9, 10e-12)
     g0 = np.zeros_like(time)
@@ -26,26 +26,30 @@ def write_waves(folder, levels, line_current=1e-4, peer_current=2e-4, early_curr
     lines = [np.zeros_like(time) for _ in range(4)]
     current = {name: np.zeros_like(time) for name in ("vline", "vctrl", "vpdcr", "vpeer", "vpin")}
 
-    # Set the address and PDCR of every step
+    # Set the address of every step, and PDCR where pair 0 changes unless the step is flipped
+    previous = 0
     for step in range(STEPS + 1):
         change = (step + 1) * PERIOD
         after = time >= change
         g0[after] = VDD * (CODES[step] & 1)
         g1[after] = VDD * (CODES[step] >> 1)
-        pdcr[(time >= change - 2.5e-9) & (time < change + 7.5e-9)] = VDD
+        changes = CODES[step] != previous
+        previous = CODES[step]
+        if changes != (step in flipped_pulses):
+            rise = change - 2.5e-9 + pulse_shift
+            pdcr[(time >= rise) & (time < rise + 10e-9)] = VDD
+            current["vpdcr"][(time >= rise) & (time < rise + 1e-9)] = -pdcr_current
 
-        # Draw 1 ns of supply current in each step
-        burst = (time >= change + 1e-9) & (time < change + 2e-9)
-        current["vline"][burst] = -line_current
-        current["vpeer"][burst] = -peer_current
+        # Draw 1 ns of supply current in each step, or only where pair 0 changes
+        if changes or not quiet_repeats:
+            burst = (time >= change + 1e-9) & (time < change + 2e-9)
+            current["vline"][burst] = -line_current
+            current["vpeer"][burst] = -peer_current
 
         # Draw a short pulse on the line supply just after the address reaches the core
         if early_currents and step in early_currents:
             early = (time >= change + pin_delay + 50e-12) & (time < change + pin_delay + 150e-12)
             current["vline"][early] = -early_currents[step]
-
-    # Close the last step with the next PDCR rise
-    pdcr[time >= (STEPS + 2) * PERIOD - 2.5e-9] = VDD
 
     # Hold each changing line at its given level through the share
     for step, pair in enumerate(zip(CODES[:-1], CODES[1:]), start=1):
@@ -140,6 +144,38 @@ def test_early_charge_misses_the_line_burst(tmp_path):
     write_waves(tmp_path, LEVELS)
     _, figures = run(tmp_path)
     assert abs(figures["early_line_charge_fc"]) < 0.1
+
+
+def test_skipped_pulse_leaves_one_step_per_address(tmp_path):
+    print("checking energy per step where the repeated code at 80 ns gets no PDCR pulse")
+    write_waves(tmp_path, LEVELS, quiet_repeats=True, pdcr_current=5e-5)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["steps_measured"] == 4
+    assert figures["changing_steps"] == 3
+    assert figures["line_energy_fj"] == pytest.approx(90, rel=0.02)
+    assert figures["peer_energy_fj"] == pytest.approx(180, rel=0.02)
+    assert figures["pdcr_energy_fj"] == pytest.approx(45, rel=0.02)
+
+
+@pytest.mark.parametrize("step, case", [
+    (0, "pulse on the unchanged warm-up step"),
+    (2, "pulse missing before a change of pair 0"),
+    (3, "pulse before a step that leaves pair 0 alone"),
+])
+def test_pdcr_against_the_rule_fails(tmp_path, step, case):
+    print(f"checking that a {case} fails")
+    write_waves(tmp_path, LEVELS, flipped_pulses=(step,))
+    code, figures = run(tmp_path)
+    assert code != 0 and "energy_ratio" not in figures
+
+
+@pytest.mark.parametrize("shift", [2.5e-9, -2.5e-9])
+def test_pdcr_off_its_phase_fails(tmp_path, shift):
+    print(f"checking that PDCR moved by {shift * 1e9:+.1f} ns fails")
+    write_waves(tmp_path, LEVELS, pulse_shift=shift)
+    code, figures = run(tmp_path)
+    assert code != 0 and "energy_ratio" not in figures
 
 
 def test_random_mode_prints_no_share_level(tmp_path):
