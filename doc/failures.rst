@@ -73,6 +73,13 @@ Co-simulation top with a string parameter
   driver, failed to elaborate in Icarus 13 ("Unable to bind variable"). Both parameters are now
   untyped, and the Makefile sets the program with ``-P``.
 
+No access after an early reset release
+  With the PDCR skip, the sequencer leaves phase 3 at the second rising edge after reset. A reset
+  released at 1 ns gave no access at all in the march bench, because Icarus under d_cosim sees no
+  reset edge at time zero and only the clock edge at 5 ns sets the registers. Reset is now held
+  over that edge and released at 6 ns, so access k starts at 15 + 20k ns (march bench at tt,
+  schematic, 0 bit errors of 512).
+
 Predecoders
 -----------
 
@@ -167,3 +174,27 @@ Early charge above a few fC
   output devices. It is gate charge: the decode and the share request, the old line's GP, and the
   start of the two switch gates, which now begin to rise about 0.2 ns after the address reaches the
   core at tt, because the pre-drivers no longer wait for the share request. It is left as it is.
+
+Layout
+------
+
+Figures in this section come from the extracted layout (`signoff extract signoff/aardec_crpd.toml
+aardec_crpd` and `signoff sim signoff/aardec_crpd.toml predecoder`) unless an entry says otherwise.
+
+Via pads below the minimum metal area
+  The first DRC runs of the drawn core reported lone via pads below the minimum metal area. Pads
+  between the two ends of a via stack, and pads on their own, are now stretched to 0.5 um.
+
+Address buses beside their complements
+  The first route ran each address bus beside its own complement over the height of the core.
+  The two swing in opposite directions, so every step charged their coupling twice. No bus now
+  runs beside its own complement.
+
+Extracted energy ratio of the first drawing
+  The first drawing (four slices stacked, 22.6 by 44.1 um, DRC clean and matched in LVS) gave an
+  extracted energy ratio of 1.221 at tt against the specification's limit of 0.80. The control
+  supply drew 106.5 fJ per step against about 35 fJ on the schematic. Each slice's nets were long
+  (D 8.9 fF, X 7.5, S, GP, XB and DB about 4.4, GN 3.8 and SHB 3.5 fF), PDCR and PDCRB carried 6.2
+  and 7.7 fF and each address bus about 10 fF. This is the first recorded attempt at the row on
+  the extracted core. The core is redrawn with the slice pitch and every toggling net kept short.
+
