@@ -175,6 +175,45 @@ Early charge above a few fC
   start of the two switch gates, which now begin to rise about 0.2 ns after the address reaches the
   core at tt, because the pre-drivers no longer wait for the share request. It is left as it is.
 
+Recycling driver, back-annotated
+--------------------------------
+
+Figures in this section come from the schematic back-annotated with the extracted capacitance of
+the first drawing (`signoff sim signoff/aardec.toml predecoder --corner tt,ss,ff,sf,fs --schematic
+--samples 0 -j 3`, nominal) unless an entry says otherwise. The target was an energy ratio of at
+most 0.77 at every corner before the core is redrawn.
+
+First drawing with its own 1.2/0.35 um switch
+  The ratio was 1.195, 1.220, 1.212, 1.205 and 1.209 at tt, ss, ff, sf and fs. The control supply
+  drew 103.7 fJ per step at tt against 30.0 fJ on the bare schematic, and the PDCR supply 17.1 fJ
+  against 9.7 fJ. The wiring of the slice nets (X 7.5 fF, S, GP and XB about 4.4 fF, GN 3.8 fF,
+  SHB 3.5 fF, D 8.9 fF) and of PDCR and PDCRB (6.2 and 7.7 fF) causes it. The same drawing
+  simulated as extracted gave 1.221 to 1.265, so the back-annotation reads 0.020 to 0.045 low. The
+  core is redrawn with every net at about a tenth of the first drawing's capacitance.
+
+First drawing with 0.9/0.35 and 1.05/0.35 um switches
+  The worst corner was ss in both, at 1.225 (0.9/0.35) and 1.222 (1.05/0.35). Across 0.75 to
+  1.2 um the switch moves the worst corner by 0.011, so no switch size reaches 0.77. With 0.9/0.35
+  the falling line reached 0.570 VDD at ss, on the switch criterion's bound. The switch stays at
+  1.05/0.35 um and the gap is left to the redraw.
+
+First drawing with a 0.75/0.35 um switch
+  The worst corner was 1.231 at ss, and the ss levels of 0.465 and 0.582 VDD missed the falling
+  line's bound of 0.57 VDD. A narrower switch saves nothing at ss once the wires slow its gate, so
+  0.75/0.35 is dropped at the 7.5 ns share.
+
+Ten nanosecond share with a smaller switch
+  With PDCR falling 10 ns after the address change, the 0.75/0.35 um switch gave 1.182, 1.215,
+  1.196, 1.197 and 1.195 (ss levels 0.490 and 0.557 VDD, within 0.43 and 0.57), and the 1.05/0.35
+  um switch gave 1.210 at ss. This is 0.007 to 0.011 better than 1.05/0.35 at 7.5 ns. With every
+  net at 0.1 of the first drawing the 0.75/0.35 switch gave 0.754 at worst, against 0.762 for
+  1.05/0.35 at 7.5 ns. The gain does not pay for a later PDCR fall in the sequencer, so the share
+  stays at 7.5 ns.
+
+Smaller output inverter
+  The 1.0/0.5 um output inverter in place of 1.2/0.6 um gave 1.217 at ss, 0.005 better than
+  1.2/0.6 um, with the same ss levels (0.490 and 0.561 VDD). The inverter stays at 1.2/0.6 um.
+
 Layout
 ------
 
@@ -192,7 +231,8 @@ Address buses beside their complements
 
 Extracted energy ratio of the first drawing
   The first drawing (four slices stacked, 22.6 by 44.1 um, DRC clean and matched in LVS) gave an
-  extracted energy ratio of 1.221 at tt against the specification's limit of 0.80. The control
+  extracted energy ratio of 1.221, 1.265, 1.231, 1.242 and 1.235 at tt, ss, ff, sf and fs
+  against the specification's limit of 0.80 (`doc/runs/backannotated.txt`). The control
   supply drew 106.5 fJ per step against about 35 fJ on the schematic. Each slice's nets were long
   (D 8.9 fF, X 7.5, S, GP, XB and DB about 4.4, GN 3.8 and SHB 3.5 fF), PDCR and PDCRB carried 6.2
   and 7.7 fF and each address bus about 10 fF. This is the first recorded attempt at the row on
