@@ -3,6 +3,10 @@
 .include $ROOT/benches/bench_buffer.spice
 .include $ROOT/benches/predecoder_harness.spice
 
+* Peer and line loads, which stay schematic beside the drawn core
+.include $ROOT/spice/aardec_pd.spice
+.include $ROOT/spice/aardec_pdl_load.spice
+
 * Gray addresses 0 to 10 of the low pair, one step every 20 ns from 20 ns
 * The step at 20 ns settles the share node and is not measured.
 vg0 g0s 0 pwl(0 0 20n 0 20.05n {vdd} 60n {vdd} 60.05n 0 100n 0 100.05n {vdd}

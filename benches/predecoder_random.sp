@@ -3,6 +3,10 @@
 .include $ROOT/benches/bench_buffer.spice
 .include $ROOT/benches/predecoder_harness.spice
 
+* Peer and line loads, which stay schematic beside the drawn core
+.include $ROOT/spice/aardec_pd.spice
+.include $ROOT/spice/aardec_pdl_load.spice
+
 * Seeded random binary codes of the low pair, one step every 20 ns from 20 ns
 * 3, then 0 at 20 ns (not measured), then 0 2 0 1 3 3 3 1 0 0 0 2 0 3 0 3
 vg0 g0s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 100n 0 100.05n {vdd} 200n {vdd} 200.05n 0

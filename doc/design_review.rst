@@ -106,3 +106,67 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - minor
      - Both line capacitances are measured in the model's parameter runs.
      - Pending with the model.
+   * - R13
+     - With PDCR raised only before steps that change pair 0, a sequencer that leaves phase 3
+       only on PDCR would never start at Gray 0 after reset, and would stop at the first step
+       that leaves pair 0 alone (Gray 0010 to 0110).
+     - serious
+     - After reset the sequencer leaves phase 3 at the second rising edge whether or not PDCR
+       rises, and a register holds the PDCR decision until PDCR falls. The order check asks for
+       a PDCR rise before every change of G0 or G1 and for none before a change of the upper
+       pairs alone.
+     - The march and read benches at every corner they run, and ``tests/test_logic_order.py``,
+       which starts the logic at addresses that leave pair 0 alone.
+   * - R14
+     - A wrong skip decision moves no bit and no row, and a step walker that cuts at PDCR rises
+       would count seven windows for nine steps once PDCR skips.
+     - serious
+     - The predecoder benches drive PDCR by the sequencer's rule from their own address trace,
+       and the energy script cuts steps on the 20 ns address grid and fails on a PDCR pulse that
+       breaks the rule.
+     - ``tests/test_predecoder_energy.py`` (a trace with a skipped pulse and the failing cases).
+       The logic bench's check of every access belongs to the logic bench, which is pending.
+   * - R15
+     - The schematic's margin to 0.80 would not survive the wiring of a drawn core. With 0.3 fF
+       on every internal net the ratio comes near 0.78 at tt and 0.79 at ff, and four slices side
+       by side make PDCR, PDCRB and CS 32 to 40 um long.
+     - serious
+     - The extracted capacitance of the first drawing was put on the schematic and the ratio read
+       at five corners against a gate of 0.77. Switch sizes, a smaller output inverter and a
+       10 ns share all missed it, so the core was redrawn with every toggling net short.
+     - ``doc/runs/backannotated.txt``, then ``energy_ratio`` on the extracted core in both
+       configurations.
+   * - R16
+     - Faults that patch the schematic alone stop acting once every run simulates the core
+       extracted from an unchanged drawing.
+     - serious
+     - A fault in the drawn core patches the layout script and the schematic alike, and its
+       build draws the core again.
+     - The interlock and share-request faults of ``signoff/aardec_crpd.toml``, which redraw the
+       core in the copy. Both stay in ``signoff/pending`` while the clean extracted core misses
+       ``energy_ratio``, since neither can show a catch until it passes.
+   * - R17
+     - LVS refuses the wire-estimate capacitors of the core, and control PMOS with their bulks on
+       VDDC would need a second n-well.
+     - serious
+     - The core's schematic has no wire estimates, every PMOS bulk is on VDD, and the control
+       sources stay on VDDC.
+     - LVS of aardec_crpd in ``signoff/aardec_crpd.toml``.
+   * - R18
+     - The marches, DRC, LVS, extraction and the analog row in a row would take CI past its
+       30 minutes, and the Makefile stopped at the first configuration that failed.
+     - minor
+     - Both configurations run side by side with job counts that leave each march a core, every
+       configuration runs to the end, and the target fails after all verdicts are printed.
+     - The CI wall time and the CPU times in the README.
+   * - R19
+     - Only the core would carry extracted wires, so the peer would be judged without its own.
+     - minor
+     - The peer's inputs, complements, decode outputs and lines carry the capacitance of the
+       core's extracted G0, G1, G0B, G1B, DB and L nets.
+     - The predecoder benches, whose harness holds the figures of the present drawing.
+   * - R20
+     - A model that charges E_pdcr on every access overprices repeated traces.
+     - minor
+     - E_pdcr is charged only on accesses that change pair 0.
+     - Pending with the model.

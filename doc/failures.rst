@@ -238,3 +238,61 @@ Extracted energy ratio of the first drawing
   and 7.7 fF and each address bus about 10 fF. This is the first recorded attempt at the row on
   the extracted core. The core is redrawn with the slice pitch and every toggling net kept short.
 
+Compact redraw still over the energy limit
+  The core was redrawn as one row pair per line slice, 18.05 um by 33.14 um (598 um²,
+  against 997 um² before). Each slice chains its devices on shared diffusion in the
+  order keeper resistors, keeper, latch input gate, share request pass gates, NAND2 decoder,
+  decode inverter, latch inverter with the GN NOR, GP NAND with the interlock, line driver and
+  share switch. Diffusion nets cross the channel on Metal3, and the gates meet Metal2 tracks on
+  five channel levels. In the first complete version every bus ran on Metal4 and every track on
+  Metal2. It was DRC clean and matched in LVS, and the extracted energy ratio at tt was 1.060
+  (`signoff sim signoff/aardec_crpd.toml predecoder --corner tt`). Its wiring per slice, from
+  `signoff extract signoff/aardec_crpd.toml aardec_crpd` with coupling counted on both nets,
+  was D 6.4 fF, X 5.4, S 3.5, SHB 3.4, XB 3.4, GN 3.0, DB 2.6 and GP 1.6, and PDCR 5.6, PDCRB 4.7,
+  CS 2.1, G0B 6.2 and G1B 6.8. Most of it was coupling between neighbours. D alone saw 1.3 fF
+  from X, 1.0 fF from XB and 0.8 fF from SHB, through the Metal2 tracks 0.46 um apart and the
+  Metal3 crossings on adjacent diffusion columns.
+
+  In the second version D and SHB run on Metal4 with no Metal2 track beside them, the buses move
+  to Metal5, and the PDCR bus runs straight over the latch input gates. D fell to 5.3 fF, SHB to
+  3.0, S to 3.3, XB to 3.1, GN to 2.8, DB to 2.2 and PDCR to 4.7. X stayed at 5.3 fF, and PDCRB
+  rose to 4.9 fF. The extracted ratio is still above the limit at every corner:
+
+  ====== ============ ============== =========== ============
+  corner energy ratio control (fJ)   PDCR (fJ)   line (fJ)
+  ====== ============ ============== =========== ============
+  tt     1.025        77.2           16.0        73.4
+  ss     1.063        63.7           12.9        63.7
+  ff     1.036        97.2           20.0        89.6
+  sf     1.043        62.4           13.0        59.9
+  fs     1.037        63.2           13.0        59.7
+  ====== ============ ============== =========== ============
+
+  The schematic gives 0.694 at tt, with 30.0 fJ of control and 9.7 fJ of PDCR energy and the same
+  73.0 fJ on the line supply (`signoff sim signoff/aardec_crpd.toml predecoder --corner tt
+  --schematic`). The wiring therefore costs 53 fJ per step, and the limit of 0.80 leaves
+  17 fJ for it. Every toggling net of a slice must come down to about a third of its present
+  capacitance, below 1 fF each. That needs nets a few um long, which this chain cannot give,
+  because X, D, SHB and S run 7 to 9 um from the latch to the gates that read them. The slice
+  must be folded into two row pairs around the latch, or the gates that read X and D placed on
+  both sides of it. The second version is kept until then.
+
+Layout rule misses while the slice was drawn
+  The first run of the new drawing had four rule misses, all fixed in the script. The LINE bar
+  under the switch sat 0.21 um from the VSS rail over a run longer than 1 um, and M1.e asks
+  0.22 um there, so the bar moved up by 0.01 um. The share switch landing fell off the 5 nm grid
+  at half the finger width and is now rounded. The landings stacked at the ends of the address
+  hops were too close to the tracks on the next channel level (M2.b), and are now Metal3 and
+  Metal4 only, on the end of the Metal2 hop. The shortest address hop, 0.59 um of Metal2, was
+  below the minimum area (M2.d), so the G0 bus moved 0.15 um away from its gate.
+
+Independent compact drawing in one column
+  A second compact drawing was made alongside, as an independent attempt, with each slice one
+  NMOS row and one PMOS row about 17 um long, six Metal1 tracks between them and PDCR, PDCRB and
+  CS on Metal3 spines over the four slices. It was DRC clean, matched in LVS and took 478.7 um²,
+  but gave 1.077, 1.122, 1.089, 1.098 and 1.089 at tt, ss, ff, sf and fs (extracted, `signoff sim
+  signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 2`). Its slice nets were D 5.7 fF,
+  X 5.8, DB 4.7 to 5.1, S 3.8, XB 3.6, GN 3.5, SHB 2.8 and GP 2.1, with PDCR 4.4 and PDCRB 5.1 fF,
+  most of it coupling between neighbouring tracks (D to X alone 2.2 fF). Spacing the tracks at
+  0.60 um instead of 0.42 um moved tt only from 1.077 to 1.065, so the span of the nets sets the
+  figure, not their pitch. It was not kept, because the drawing above is lower at every corner.

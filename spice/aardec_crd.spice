@@ -1,5 +1,5 @@
 * Charge-recycling line driver
-.subckt aardec_crd D DB PDCR PDCRB LINE CS VDD VDDC VSS wsw=1.2u lsw=0.35u
+.subckt aardec_crd D DB PDCR PDCRB LINE CS VDD VDDC VSS wsw=1.05u lsw=0.35u
 
 * Latch input gate, transparent while PDCR is low
 * minimum devices, the only load on PDCR and PDCRB
@@ -55,7 +55,7 @@ XMNI2 S GN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * Share switch
 * NMOS alone, which shared better in the sweep than an NMOS and PMOS pair of the same gate area
-* 1.2u by 0.35u is the least step energy that reaches 0.43 and 0.57 VDD at ss
+* 1.05u by 0.35u keeps the falling line below 0.57 VDD at ss with margin once the wires are on
 XMSN LINE S CS VSS sg13_lv_nmos w={wsw} l={lsw}
 
 * Line driver
