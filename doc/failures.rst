@@ -296,3 +296,17 @@ Independent compact drawing in one column
   most of it coupling between neighbouring tracks (D to X alone 2.2 fF). Spacing the tracks at
   0.60 um instead of 0.42 um moved tt only from 1.077 to 1.065, so the span of the nets sets the
   figure, not their pitch. It was not kept, because the drawing above is lower at every corner.
+
+Fault builds deleting each other's PCell files
+  The first whole run of `signoff/aardec_crpd.toml` with the compact drawing failed the layout
+  fault because its build crashed while importing the kit's PCell library. The library writes and
+  deletes preprocessed modules under fixed names in the temporary folder, and the three fault
+  builds ran at the same time. The layout script now gives the library a temporary folder of its
+  own and removes it at exit.
+
+Energy row held to the schematic item
+  With the peer and the line loads listed as cells of `signoff/aardec_crpd.toml`, the sign-off
+  judged `energy_ratio` as its schematic item, because those cells have no layout. They are bench
+  parts in that configuration, so the predecoder decks now include them and the configuration
+  lists only the drawn core and its slice. The row is now judged on the extracted core.
+
