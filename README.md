@@ -5,7 +5,8 @@ SG13G2 at 1.2 V, built from sg13_lv MOS on one supply. Instruction fetch is almo
 so the address is Gray-coded and the low address pair is decoded by an area-efficient
 charge-recycling predecoder. On each step the old and the new predecoder line float, share their
 charge on a common node, and are then driven to their rails, so the rising line starts from about half
-of VDD. The three upper pairs use plain 2-to-4 predecoders. The circuit is hand-written SPICE, and you
+of VDD. The three upper pairs use plain 2-to-4 predecoders. The circuit is hand-written SPICE, the
+recycling predecoder is also drawn on the kit's PCells and extracted, and you
 simulate a 16x16 slice that holds the 16 rows selected by the two low pairs, with every predecoder line
 and bitline carrying the load it has in the full array.
 
@@ -28,52 +29,80 @@ and bitline carrying the load it has in the full array.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated
-wire loads), in ngspice with the kit's models, one thread per run. "CI" in the run column is the
-CI run of 2026-12-23, `bash .ci/run` in a clean clone, whose `signoff run signoff/aardec.toml`
-ended in SIGNOFF OPEN. Records in `doc/runs/` name their own commands.
+CI runs two configurations side by side. `signoff/aardec.toml` runs the whole slice and the
+predecoder benches with the recycling core `aardec_crpd` as extracted from its drawing and every
+other block as schematic (hand-written SPICE with junction areas and estimated wire loads). The
+sign-off's own table labels these rows "on the schematic" for that reason. `signoff/aardec_crpd.toml`
+checks the drawn core alone: DRC, LVS and the energy row on the extracted netlist. Every run uses
+ngspice with the kit's models, one thread per run. "CI" in the run column is the CI run of
+2026-12-23, `bash .ci/run` in a clean clone, in which both configurations ended in SIGNOFF OPEN.
+Records in `doc/runs/` name their own commands.
 
-| row | limit | corners | figure | run | state |
-|---|---|---|---|---|---|
-| pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | march, CI | met |
-| pattern | 0 bit errors | all five | 0 of 512 bits at every corner | march, CI | met on the schematic; the extracted predecoder is pending |
-| energy_ratio | at most 0.80 | all five | 0.767 tt, 0.778 ss, 0.783 ff, 0.769 sf, 0.777 fs | predecoder, CI | met on the schematic |
-| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.503 to 0.549 VDD over 60 samples | predecoder with mismatch, CI | met on the schematic |
-| bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | read, CI | met |
-| read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 220 tt, 225 ss, 182 ff, 235 sf, 154 fs (mV) | snm with mismatch, CI | met |
-| slice_power | at most 450 uW | tt | 231 uW | march, CI | met |
-| model_error | at most 10 % | all five | none | the model is not built | pending |
-| logic_failures, flow rows | 0 failures, no violation, no negative slack | tt | none | the logic bench and flow are not built | pending |
-| read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | read, CI | met |
-| energy_ratio_random (stretch) | at most 0.85 | all five | 0.783 tt, 0.796 ss, 0.800 ff, 0.785 sf, 0.794 fs | predecoder_random, CI | met |
-| slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4042 nW, with 9976 nW more lost into the other 240 rows | leakage, CI | missed |
+| row | limit | corners | figure | source | run | state |
+|---|---|---|---|---|---|---|
+| pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, CI | met |
+| pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, CI | met |
+| energy_ratio | at most 0.80 | all five | 0.987 tt, 1.025 ss, 0.994 ff, 1.004 sf, 0.998 fs | extracted core | predecoder, CI (both configurations) | unmet after three recorded attempts, listed |
+| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.524 to 0.575 VDD over 60 samples | extracted core | predecoder with mismatch, CI | met |
+| bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
+| read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
+| slice_power | at most 450 uW | tt | 234 uW | extracted core in the slice | march, CI | met |
+| model_error | at most 10 % | all five | none | | the model is not built | pending |
+| logic_failures, flow rows | 0 failures, no violation, no negative slack | tt | none | | the logic bench and flow are not built | pending |
+| read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, CI | met |
+| energy_ratio_random (stretch) | at most 0.85 | all five | 0.990 tt, 1.028 ss, 0.997 ff, 1.007 sf, 1.000 fs | extracted core | predecoder_random, CI | missed |
+| slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4046 nW | schematic slice | leakage, CI | missed |
+| DRC, LVS of aardec_crpd | zero errors, match | | clean, matched, 598.1 um² | drawn core | `signoff/aardec_crpd.toml`, CI | met |
 
 The march writes and reads a checkerboard and its inverse along a Gray-coded consecutive address
 march over the 16 rows, with the logic in co-simulation. DOUT is strobed at the end of phase 2 of
 the following access, and DIN carries the complement of the expected word during reads, so a dead
 output latch or a write on a read shows as bit errors. DOUT stays at least 539 mV from VDD/2 at
-every strobe.
+every strobe. The sequencer raises PDCR only ahead of an access whose address changes pair 0, so
+the march sees 48 PDCR pulses.
 
-At tt the recycling predecoder's line supply takes 73 fJ per step against the peer's 161 fJ, its
-control 35 fJ and its PDCR driver 16 fJ (`doc/runs/predecoder_corners.txt`). The plan's targets
-before layout (0.72 at tt and 0.77 elsewhere) are missed by 0.05 and 0.01, and `doc/failures.rst`
-records the attempts. The slice leakage at ff and 105 C is 20 times the stretch row. The cells are
-built from sg13_lv, the kit's low-voltage core MOS, which comes with one threshold only.
+The energy row is not met once the core is drawn. On the schematic the ratio is 0.69 to 0.71 at
+the five corners. At tt the extracted core's line supply takes 73 fJ per step, as on the
+schematic, but its control takes 77 fJ against 30 fJ and its PDCR driver 16 fJ against 10 fJ,
+while the peer takes 169 fJ with the same wiring on its own nets. The wiring of the drawn slices
+thus costs about 50 fJ per step, where the limit leaves about 17 fJ. The attempts (the first
+drawing at 1.22 to 1.27, switch and inverter sizes and a 10 ns share on the back-annotated
+schematic, and two compact drawings) are in `doc/failures.rst` and `doc/runs/backannotated.txt`,
+and the row stands in `signoff/pending` with its best figures. Closing it needs a slice folded
+around its latch or fewer toggling nets per slice.
 
-Two planted circuit faults are caught by CI. Removing the recycling driver's interlock
-(`tests/faults/no_interlock.patch`) fails `energy_ratio`, and taking DOUT straight from the sense
-amplifier (`tests/faults/dout_unlatched.patch`) fails `read_bits`. A third slip, the share switch
-driven straight from the share request (`tests/faults/share_request_switch.patch`), leaves the
-ratio below its limit and is listed in `signoff/pending`.
+The slice leakage at ff and 105 C is 20 times the stretch row. The cells are built from sg13_lv,
+the kit's low-voltage core MOS, which comes with one threshold only.
 
-Open items, all listed in `signoff/pending`: the drawn and extracted predecoder, the energy model,
-the logic bench and OpenROAD flow, the layout and logic faults, the share-request fault above and
-the leakage stretch row.
+## Layout
+
+![Drawn recycling predecoder](doc/aardec_crpd_layout.png)
+
+`layout/aardec_crpd.py` draws the recycling predecoder with klayout.db and the kit's PCells, and
+`make layout` writes `build/gds/aardec_crpd.gds`. One line slice is drawn once and placed four
+times in a column in the same orientation, with dummy rows at both ends and the input inverters
+below. The address, PDCR, PDCRB and share buses run vertically on Metal5, PDCR directly over the
+latch input gates, and none of PDCR, PDCRB and CS runs beside another. The core measures 18.05 by
+33.14 um. `layout/plot_layout.py` makes the picture from the GDS.
+
+## Planted faults
+
+| fault | configuration | what it does | caught by |
+|---|---|---|---|
+| `tests/faults/dout_unlatched.patch` | aardec | DOUT taken straight from the sense amplifier | `read_bits` |
+| `tests/faults/layout_share_open.patch` | aardec_crpd | line 0's share switch left off the CS bus in the drawing alone | LVS |
+| `tests/faults/no_interlock.patch` | aardec_crpd | share switch gate on GP instead of the interlock output, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`; the fault raises it by about 0.45 at tt |
+| `tests/faults/share_request_switch.patch` | aardec_crpd | share switch driven from the share request, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`, and the fault raises it by only 0.035 at tt |
+
+Open items, all listed in `signoff/pending`: the energy row and its stretch companion on random
+addresses, the two energy faults of the drawn core, the energy model, the logic bench and
+OpenROAD flow, the logic fault and the leakage stretch row.
 
 ## Running it
 
 You need ngspice 45 with KLU and the OSDI models of the kit, Icarus Verilog 13, Python 3 with NumPy
-and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off tool this project is
+and pytest, KLayout with its Python module (in `PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 kit
+under `PDK_ROOT`, and `signoff`, the sign-off tool this project is
 judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed is listed in `signoff/pending`.
 
@@ -83,7 +112,9 @@ The main job is the checkerboard march of the whole slice at the typical corner:
 make march
 ```
 
-The tests, the whole sign-off on every configuration in `signoff/` and the list of open items run with:
+`make all` compiles the co-simulated logic, writes the slice benches' cell start states from
+`benches/cell_states.py` and draws the recycling core. The tests, the whole sign-off on every
+configuration in `signoff/` (side by side, each to its end) and the list of open items run with:
 
 ```
 make check
@@ -97,26 +128,22 @@ five corners) and `make snm-fs-300` (300 mismatch samples of the read SNM at fs)
 
 ## Run times
 
-CPU time of one run of each bench, one thread, on an 8-core machine (2026-12-23). The march
-times come from `doc/runs/march_timing.txt`, the read time from the CI run, and the others from
-`signoff sim signoff/aardec.toml BENCH --corner tt -j 1` (leakage at ff) and the records in
-`doc/runs/`:
+Time of one run of each bench, one thread per run, from the run folders of the CI run of
+2026-12-23 on 8 cores, with six runs of `signoff/aardec.toml` and two of
+`signoff/aardec_crpd.toml` side by side:
 
-| bench | run | CPU time per run | runs in CI |
+| bench | run | time per run | runs in CI |
 |---|---|---|---|
-| march | one corner, 1307 ns of the whole slice | 27 to 30 min | 5 |
-| read | one corner and temperature, 107 ns of the whole slice | 2.2 to 2.4 min | 3 |
-| predecoder | one corner or sample, 9 Gray steps | 132 s | 65 (5 corners and 12 samples at each) |
-| predecoder_random | one corner | 17 s | 5 |
-| snm | one sample | 0.5 s | 150 (30 samples at each corner) |
-| leakage | ff, 500 ns idle | 46 s | 1 |
-| column | one corner, design bench outside CI | 93 to 128 s | 0 |
-| sense_offset | one sample, design bench outside CI | 17 s | 0 |
-| share, ctrl | design benches outside CI | not timed | 0 |
+| march | one corner, 1312 ns of the whole slice | 21 to 24 min | 5 |
+| read | one corner and temperature, 112 ns of the whole slice | 2.6 to 3.0 min | 3, and 1 more for the fault |
+| predecoder | one corner or sample, 9 Gray steps | 10 to 13 s | 65 in aardec, 5 in aardec_crpd, up to 10 more for its faults |
+| predecoder_random | one corner, 16 steps | 15 to 19 s | 5 |
+| snm | one sample | below 1 s | 150 (30 samples at each corner) |
+| leakage | ff, 500 ns idle | 51 s | 1 |
+| DRC, LVS and extraction of aardec_crpd | the drawn core | about 20 s | 1, and 1 more for each fault |
+| column, sense_offset, share, ctrl | design benches outside CI | not timed here | 0 |
 
-The planted faults rerun the predecoder bench at five corners (two faults) and the read bench at
-tt in patched copies. The CI run took 27 min of wall time on 8 cores, most of it the five marches
-side by side.
+The whole CI run took 26 min 38 s of wall time, most of it the five marches side by side.
 
 ## Documents
 
