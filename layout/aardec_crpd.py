@@ -222,6 +222,19 @@ def frange(start, stop, step):
 
 # Line slice
 
+# Minimum device columns of the slice: NMOS, PMOS and the left edge of both PCells
+def chain(names, x):
+    return [(lower, upper, round(x + 0.57 * index, 2)) for index, (lower, upper) in enumerate(names)]
+
+
+SLICE_COLUMNS = (
+    chain([("MNK", "MPK"), ("MTN", "MTP"), ("MN2", "MP2"), ("MN1", "MP1"), ("MNA", "MPA"), ("MNB", "MPB")], 2.44)
+    + chain([("MND", "MPD")], 6.43)
+    + chain([("MNX", "MPX"), ("MNN1", "MPN1"), ("MNN2", "MPN2"), ("MNN3", "MPN3")], 7.57)
+    + chain([("MNI2", "MPI2"), ("MNI1", "MPI1"), ("MNP2", "MPP2"), ("MNP1", "MPP1")], 10.42)
+)
+
+
 def build_slice(layout):
     """One line driver with its decoder, drawn once and placed four times.
 
@@ -231,35 +244,20 @@ def build_slice(layout):
     slice_ = Cell(layout, "aardec_crpd_slice")
     draw = slice_.draw
 
-    # Chain the NMOS row where neighbours share a diffusion
-    n = {}
-    n["MNKR"] = Device("nmos", 0.0, l=2.0)
-    for index, name in enumerate(["MNK", "MTN", "MN2", "MN1", "MNA", "MNB"]):
-        n[name] = Device("nmos", 2.44 + 0.57 * index)
-    n["MND"] = Device("nmos", 6.43)
-    for index, name in enumerate(["MNX", "MNN1", "MNN2", "MNN3"]):
-        n[name] = Device("nmos", 7.57 + 0.57 * index)
-    for index, name in enumerate(["MNI2", "MNI1", "MNP2", "MNP1"]):
-        n[name] = Device("nmos", 10.42 + 0.57 * index)
+    # Chain both rows where neighbours share a diffusion, PMOS gates over their NMOS partners
+    n = {"MNKR": Device("nmos", 0.0, l=2.0)}
+    p = {"MPKR": Device("pmos", 1.0, l=1.0)}
+    for lower, upper, x in SLICE_COLUMNS:
+        n[lower] = Device("nmos", x)
+        p[upper] = Device("pmos", x)
     n["MNL"] = Device("nmos", 13.27, w=0.6)
     n["MSN"] = Device("nmos", 14.35, w=SHARE_W, l=SHARE_L, ng=SHARE_FINGERS)
+    p["MPL"] = Device("pmos", 13.27, w=1.2, ng=2)
     for name, device in n.items():
         if name == "MNL":
             slice_.place(device, NMOS_Y + 0.3 - device.height)
         else:
             slice_.place(device, NMOS_Y)
-
-    # Line the PMOS gates up with their NMOS partners
-    p = {}
-    p["MPKR"] = Device("pmos", 1.0, l=1.0)
-    for index, name in enumerate(["MPK", "MTP", "MP2", "MP1", "MPA", "MPB"]):
-        p[name] = Device("pmos", 2.44 + 0.57 * index)
-    p["MPD"] = Device("pmos", 6.43)
-    for index, name in enumerate(["MPX", "MPN1", "MPN2", "MPN3"]):
-        p[name] = Device("pmos", 7.57 + 0.57 * index)
-    for index, name in enumerate(["MPI2", "MPI1", "MPP2", "MPP1"]):
-        p[name] = Device("pmos", 10.42 + 0.57 * index)
-    p["MPL"] = Device("pmos", 13.27, w=1.2, ng=2)
     for device in p.values():
         slice_.place(device, PMOS_Y)
     slice_.rails()

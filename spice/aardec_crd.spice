@@ -55,7 +55,8 @@ XMNI2 S GN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * Share switch
 * NMOS alone, which shared better in the sweep than an NMOS and PMOS pair of the same gate area
-* 1.05u by 0.35u keeps the falling line below 0.57 VDD at ss with margin once the wires are on
+* 1.05u by 0.35u leaves the falling line at 0.565 VDD at ss on the drawn core, inside the sizing
+* bound of 0.57 VDD, where 0.9u sat on that bound with the first drawing's wires
 XMSN LINE S CS VSS sg13_lv_nmos w={wsw} l={lsw}
 
 * Line driver

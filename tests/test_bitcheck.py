@@ -347,28 +347,28 @@ def check_order_fails(folder, accesses, waves, message):
     assert "bit_errors" not in result.stdout
 
 
-def test_pair0_change_without_pdcr_fails(march):
+# PDCR edits of the march against the order rule: access, window around its start (ns), level
+ORDER_CASES = [
+    ("dropping the PDCR pulse ahead of access 5, Gray 0110 to 0111", 5, -2.5, 7.5, 0.0,
+     "access 5 moves pair 0"),
+    ("raising PDCR for access 5 half a nanosecond after its address change", 5, -2.5, 0.5, 0.0,
+     "access 5 moves pair 0"),
+    ("dropping PDCR 0.5 ns ahead of the address change of access 5", 5, -0.5, 7.5, 0.0,
+     "PDCR is low as access 5"),
+    ("pulsing PDCR ahead of access 4, Gray 0010 to 0110", 4, -2.5, 7.5, VDD,
+     "before access 4, which leaves pair 0 alone"),
+    ("pulsing PDCR ahead of access 0, Gray 0 after reset", 0, -2.5, 7.5, VDD,
+     "before access 0, which leaves pair 0 alone"),
+]
+
+
+@pytest.mark.parametrize("case, access, begin, end, level, message", ORDER_CASES)
+def test_pdcr_against_the_order_fails(march, case, access, begin, end, level, message):
     folder, accesses, waves = march
-    print("dropping the PDCR pulse ahead of access 5, Gray 0110 to 0111")
-    start = accesses[5][1]
-    pulse(waves, start - 2.5, start + 7.5, 0.0)
-    check_order_fails(folder, accesses, waves, "access 5 moves pair 0")
-
-
-def test_pdcr_after_the_address_change_fails(march):
-    folder, accesses, waves = march
-    print("raising PDCR for access 5 half a nanosecond after its address change")
-    start = accesses[5][1]
-    pulse(waves, start - 2.5, start + 0.5, 0.0)
-    check_order_fails(folder, accesses, waves, "access 5 moves pair 0")
-
-
-def test_pdcr_low_at_the_address_change_fails(march):
-    folder, accesses, waves = march
-    print("dropping PDCR 0.5 ns ahead of the address change of access 5")
-    start = accesses[5][1]
-    pulse(waves, start - 0.5, start + 7.5, 0.0)
-    check_order_fails(folder, accesses, waves, "PDCR is low as access 5")
+    print(case)
+    start = accesses[access][1]
+    pulse(waves, start + begin, start + end, level)
+    check_order_fails(folder, accesses, waves, message)
 
 
 def test_pdcr_held_high_over_many_changes_fails(march):
@@ -376,22 +376,6 @@ def test_pdcr_held_high_over_many_changes_fails(march):
     print("holding PDCR high from its first rise to the end")
     pulse(waves, accesses[1][1] - 2.5, waves["time"][-1] + 1.0, VDD)
     check_order_fails(folder, accesses, waves, "moves pair 0")
-
-
-def test_pdcr_before_an_upper_pair_step_fails(march):
-    folder, accesses, waves = march
-    print("pulsing PDCR ahead of access 4, Gray 0010 to 0110")
-    start = accesses[4][1]
-    pulse(waves, start - 2.5, start + 7.5, VDD)
-    check_order_fails(folder, accesses, waves, "before access 4, which leaves pair 0 alone")
-
-
-def test_pdcr_before_the_first_access_from_gray_0_fails(march):
-    folder, accesses, waves = march
-    print("pulsing PDCR ahead of access 0, Gray 0 after reset")
-    start = accesses[0][1]
-    pulse(waves, start - 2.5, start + 7.5, VDD)
-    check_order_fails(folder, accesses, waves, "before access 0, which leaves pair 0 alone")
 
 
 def test_pdcr_before_a_repeated_address_fails(tmp_path):
