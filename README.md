@@ -61,8 +61,9 @@ output latch or a write on a read shows as bit errors. DOUT stays at least 539 m
 every strobe. The sequencer raises PDCR only ahead of an access whose address changes pair 0, so
 the march sees 48 PDCR pulses.
 
-The energy row is not met once the core is drawn. On the schematic the ratio is 0.69 to 0.71 at
-the five corners. At tt the extracted core's line supply takes 73 fJ per step, as on the
+The energy row is not met once the core is drawn. On the schematic with no wire the ratio is
+0.694 to 0.712 at the five corners (`doc/runs/backannotated.txt`, first row). In the CI run's
+predecoder bench at tt, the extracted core's line supply takes 73 fJ per step, as on the
 schematic, but its control takes 77 fJ against 30 fJ and its PDCR driver 16 fJ against 10 fJ,
 while the peer takes 169 fJ with the same wiring on its own nets. The wiring of the drawn slices
 thus costs about 50 fJ per step, where the limit leaves about 17 fJ. The attempts (the first
@@ -83,7 +84,7 @@ the kit's low-voltage core MOS, which comes with one threshold only.
 times in a column in the same orientation, with dummy rows at both ends and the input inverters
 below. The address, PDCR, PDCRB and share buses run vertically on Metal5, PDCR directly over the
 latch input gates, and none of PDCR, PDCRB and CS runs beside another. The core measures 18.05 by
-33.14 um. `layout/plot_layout.py` makes the picture from the GDS.
+33.14 um, 598.1 um² in the LVS of the CI run. `layout/plot_layout.py` makes the picture from the GDS.
 
 ## Planted faults
 
@@ -91,8 +92,11 @@ latch input gates, and none of PDCR, PDCRB and CS runs beside another. The core 
 |---|---|---|---|
 | `tests/faults/dout_unlatched.patch` | aardec | DOUT taken straight from the sense amplifier | `read_bits` |
 | `tests/faults/layout_share_open.patch` | aardec_crpd | line 0's share switch left off the CS bus in the drawing alone | LVS |
-| `tests/faults/no_interlock.patch` | aardec_crpd | share switch gate on GP instead of the interlock output, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`; the fault raises it by about 0.45 at tt |
-| `tests/faults/share_request_switch.patch` | aardec_crpd | share switch driven from the share request, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`, and the fault raises it by only 0.035 at tt |
+| `tests/faults/no_interlock.patch` | aardec_crpd | share switch gate on GP instead of the interlock output, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`; the fault raised it from 1.025 to 1.479 at tt |
+| `tests/faults/share_request_switch.patch` | aardec_crpd | share switch driven from the share request, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`, and the fault raised it only from 1.025 to 1.060 at tt |
+
+The rises in the last two rows come from `signoff sim signoff/aardec_crpd.toml predecoder --corner tt`
+on patched copies of the compact drawing, extracted, before the peer was given the core's wiring.
 
 Open items, all listed in `signoff/pending`: the energy row and its stretch companion on random
 addresses, the two energy faults of the drawn core, the energy model, the logic bench and
