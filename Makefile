@@ -42,6 +42,14 @@ build/gds/aardec_crpd.gds: layout/aardec_crpd.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Run the logic bench and reset test, and take the logic through the OpenROAD flow
+.PHONY: logic flow
+logic:
+	bash tb/run_logic.sh
+
+flow:
+	bash flow/run.sh
+
 # Run the whole sign-off on every configuration side by side, then report every verdict
 # Each run goes on to the end even when another fails, and the target fails after all have finished.
 signoff:
