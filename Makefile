@@ -7,9 +7,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 
 # Cores for each configuration when both run side by side: the models run keeps a core for each of
-# its five marches, and the drawn core's DRC, LVS and extracted runs take the rest
+# its five marches and two for the other benches, and the drawn core's DRC, LVS and extracted runs
+# take the rest. The drawn core finishes within minutes, so the ninth job shares a core only then.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS_aardec ?= 6
+JOBS_aardec ?= 7
 JOBS_aardec_crpd ?= 2
 
 RTL := rtl/aardec_gray.sv rtl/aardec_seq.sv

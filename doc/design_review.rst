@@ -61,7 +61,8 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - serious
      - Once drawn, aardec_crpd gets its layout key in ``signoff/aardec.toml``, and the peer's
        inputs carry wire estimates equal to the core's extracted input nets.
-     - Pending with the layout (``layout`` in ``signoff/pending``).
+     - Every bench of ``signoff/aardec.toml`` runs the extracted core, and the predecoder
+       harness gives the peer the core's extracted input nets (see R19).
    * - R6
      - The CI budget was undercounted, and one march could come near the 30-minute cap.
      - serious
@@ -74,7 +75,9 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - serious
      - A recycled line costs C_L VDD (VDD - V_new) with V_new from the share runs, every
        parameter comes from single-event block runs, and a per-access WLE term is added.
-     - Pending with the model (``model`` in ``signoff/pending``).
+     - ``model_error`` at five corners (model bench, on a consecutive and a random trace of the
+       whole predecoder that no parameter run uses), and ``tests/test_model.py``, in which a share
+       level of 0.40 VDD or half of C_L puts the model 11 % and 39 % off a recorded run.
    * - R8
      - A read SNM budget of 90 mV mean minus 3 sigma lies within the 9 mV spread of a
        30-sample estimate, so a cell on budget fails about one run in eight.
@@ -105,7 +108,8 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - A NAND4 input loads a high and a low line differently, which moves the share centre.
      - minor
      - Both line capacitances are measured in the model's parameter runs.
-     - Pending with the model.
+     - The model bench's load run, which gives 131.1 fF for a high line and 122.2 fF for a low
+       one at tt.
    * - R13
      - With PDCR raised only before steps that change pair 0, a sequencer that leaves phase 3
        only on PDCR would never start at Gray 0 after reset, and would stop at the first step
@@ -125,7 +129,8 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
        and the energy script cuts steps on the 20 ns address grid and fails on a PDCR pulse that
        breaks the rule.
      - ``tests/test_predecoder_energy.py`` (a trace with a skipped pulse and the failing cases).
-       The logic bench's check of every access belongs to the logic bench, which is pending.
+       The logic bench checks the PDCR rule on every access, and the planted ``pdcr_late`` fault,
+       a decision taken an access late, fails ``logic_failures``.
    * - R15
      - The schematic's margin to 0.80 would not survive the wiring of a drawn core. With 0.3 fF
        on every internal net the ratio comes near 0.78 at tt and 0.79 at ff, and four slices side
@@ -143,8 +148,9 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - A fault in the drawn core patches the layout script and the schematic alike, and its
        build draws the core again.
      - The interlock and share-request faults of ``signoff/aardec_crpd.toml``, which redraw the
-       core in the copy. Both stay in ``signoff/pending`` while the clean extracted core misses
-       ``energy_ratio``, since neither can show a catch until it passes.
+       core in the copy, and the interlock fault's second entry in ``signoff/aardec.toml`` on the
+       model's ratio. All three stay in ``signoff/pending`` while the clean extracted core misses
+       ``energy_ratio``, since none can show a catch until it passes.
    * - R17
      - LVS refuses the wire-estimate capacitors of the core, and control PMOS with their bulks on
        VDDC would need a second n-well.
@@ -169,4 +175,4 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - A model that charges E_pdcr on every access overprices repeated traces.
      - minor
      - E_pdcr is charged only on accesses that change pair 0.
-     - Pending with the model.
+     - The model bench's repeated trace of 100,000 steps, and ``tests/test_model.py``.

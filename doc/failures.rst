@@ -310,3 +310,59 @@ Energy row held to the schematic item
   parts in that configuration, so the predecoder decks now include them and the configuration
   lists only the drawn core and its slice. The row is now judged on the extracted core.
 
+
+Energy model
+------------
+
+Interlock fault gave no model figure
+  On a copy with the interlock fault, the model bench first exited without figures, because a
+  sanity bound refused a rising-line level outside 0.2 to 0.8 VDD and the broken share leaves the
+  line at 0. The bound was removed, so the model now prices the failed share, and its ratio rises
+  from 0.989 to 1.424 at tt (`signoff sim signoff/aardec.toml model --corner tt` on the patched
+  copy, extracted).
+
+Share spread twice too large
+  The first mismatch estimate of the shared level gave 0.029 VDD at ss. It multiplied by the square
+  root of two where two switches in series divide by it, and it counted the share time from the
+  address change instead of from the switch closing. Corrected, it gives 0.011 VDD, which agrees
+  with the predecoder bench's highest sample of 0.575 VDD against the nominal 0.562 VDD.
+
+Complete-share level below the share runs
+  The level taken from the bare load capacitances alone was 0.517 to 0.518 VDD, where the share
+  runs give 0.523 to 0.526 VDD. The load run leaves out the drivers' junctions, the extracted line
+  wiring and the charge that the switch gate injects. The model's level is therefore the share
+  run's, and the complete-share level is printed beside it.
+
+Synthetic test currents misread
+  The first synthetic supply currents in the model tests were rectangles on a 20 ps grid, and the
+  trapezoid integral misread their charge by up to 2 %, about 1 fJ in the driver energies. Bursts
+  with linear edges fixed it.
+
+Access logic and flow
+---------------------
+
+Reset test failed every sample
+  In Icarus 13, `$isunknown` reported every concatenation as unknown even when each bit was known,
+  so all 3,975 samples of the reset test failed on a correct design. The test now reduces the
+  outputs with XOR and compares the result with X.
+
+Reset test hung
+  A sequencer that never started left the reset test waiting for SAE, so the run never ended. The
+  wait is now two accesses at most, and a miss counts as a failed check.
+
+Timing report crashed OpenROAD
+  `sta::max_fanout_violation_count` crashed when it was the first check of a fresh session. The
+  flow script now reports the slew, capacitance and fanout checks before it counts them.
+
+Bit select on a function result
+  Icarus refused a bit select on a function's result (`gray_of(i)[1:0]`) as a syntax error. The
+  values now go into local variables before the select.
+
+Datasheet plots
+---------------
+
+Figures looked for in the wrong log
+  The first plot script looked for the share levels in each sample's `run.log`, which holds only
+  the simulator's output, and for the model's energies in the sign-off's `spec/values.csv`, which
+  holds only figures that a row judges. The script now reads each run folder's `post.log` and,
+  for a command bench, `command.log`.

@@ -29,7 +29,7 @@ WLE_WIDTH = 5e-9
 EDGE_TOLERANCE = 0.3e-9
 SLOPE_WINDOW = 0.5e-9
 SHARE_START = 0.02
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 1
 WRITTEN = "written"
 
 # Stimuli, one address per access from the access at time zero
@@ -403,7 +403,7 @@ def run_deck(folder, name):
 
 
 def simulate(folder):
-    """Run every deck, two at a time; a failure cancels the decks not yet started."""
+    """Run every deck in turn; a failure cancels the decks not yet started."""
     order = ["consecutive", "random", "crpd", "pd_en", "pd", "load"]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
     try:

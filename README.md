@@ -13,7 +13,7 @@ and bitline carrying the load it has in the full array.
 ## Block diagram
 
 ```
- co-simulated logic (Icarus): march driver -> aardec_gray -> aardec_seq, clocked at 200 MHz
+ co-simulated logic (Icarus): march driver -> aardec_logic (aardec_gray, aardec_seq), clocked at 200 MHz
         | G[7:0] PDCR WLE PREB SAE WE DIN[15:0], every output from a flip-flop
         v   dac bridges, then transistor buffers on their own supply source
  aardec_slice
@@ -47,8 +47,12 @@ Records in `doc/runs/` name their own commands.
 | bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
 | slice_power | at most 450 uW | tt | 234 uW | extracted core in the slice | march, CI | met |
-| model_error | at most 10 % | all five | none | | the model is not built | pending |
-| logic_failures, flow rows | 0 failures, no violation, no negative slack | tt | none | | the logic bench and flow are not built | pending |
+| model_error | at most 10 % | all five | 0.153 tt, 0.162 ss, 0.085 ff, 0.156 sf, 0.152 fs | model against the extracted core with the other predecoders schematic | model, CI | met |
+| logic_failures | 0 | one run | 0 of 103,811 checks and 3,975 reset samples | RTL in Icarus | logic, CI | met |
+| flow_violations | 0 | slow and fast | 0 | routed logic on sg13g2_stdcell | flow, CI | met |
+| flow_setup_slack | at least 0 ns | slow and fast, 5 % derate | 0.626 ns slow, 1.073 ns fast | routed logic | flow, CI | met |
+| flow_hold_slack | at least 0 ns | slow and fast, 5 % derate | 0.111 ns slow, 0.120 ns fast | routed logic | flow, CI | met |
+| model_energy_ratio (own row) | at most 0.80 | all five | 0.989 tt, 1.027 ss, 0.998 ff, 1.007 sf, 0.999 fs | model from block runs of the extracted core | model, CI | unmet with energy_ratio, listed |
 | read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, CI | met |
 | energy_ratio_random (stretch) | at most 0.85 | all five | 0.990 tt, 1.028 ss, 0.997 ff, 1.007 sf, 1.000 fs | extracted core | predecoder_random, CI | missed |
 | slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4046 nW | schematic slice | leakage, CI | missed |
@@ -75,6 +79,31 @@ around its latch or fewer toggling nets per slice.
 The slice leakage at ff and 105 C is 20 times the stretch row. The cells are built from sg13_lv,
 the kit's low-voltage core MOS, which comes with one threshold only.
 
+## Energy model, logic and flow
+
+`model/aardec_model.py` prices the whole predecoder per step from parameters that the model bench
+takes from single-event block runs at each corner: the line capacitance of a high and a low line,
+the rising line's shared level V_new, and the energies of the recycling control, the plain drivers,
+the PDCR driver and the WLE pulse, and the leakage. A recycled change of pair 0 costs
+C_L VDD (VDD - V_new) plus the control and PDCR energy, a change of an upper pair C_L VDD² plus its
+driver's, and every access adds the WLE pulse on a pair 3 line and the leakage over 20 ns. The bench
+(`model/model_bench.py`) compares the model with the whole predecoder on transistors on a consecutive
+and a random trace that no parameter run used, and prices consecutive, random and repeated traces
+of 100,000 steps. At tt the whole predecoder takes 418.5 fJ per step on consecutive addresses,
+688.4 fJ on random ones and 208.0 fJ on a repeated one (model, CI). The model prices the recycling
+pair 0 at 0.989 of its peer at tt, within 0.004 of the transistor energy_ratio at every corner.
+
+`rtl/aardec_logic.sv` wires the Gray address register and the four-phase sequencer. Its testbench
+(`tb/aardec_logic_tb.sv`) checks every half phase against a reference model of the access table
+over consecutive, random and repeated addresses, with writes and reads mixed and reset asserted in
+every phase, and checks that PDCR is high from mid-phase 3 to mid-phase 1 exactly when the next
+address changes pair 0. `tb/aardec_reset_tb.sv` fails on any unknown output from reset on.
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow on sg13g2_stdcell at 200 MHz and
+times the routed design at the slow and fast corners with a 5 % derate.
+
+`doc/datasheet.rst` is the user's guide to the macro, with its plots made by `doc/plots.py` from
+named runs.
+
 ## Layout
 
 ![Drawn recycling predecoder](doc/aardec_crpd_layout.png)
@@ -94,18 +123,24 @@ latch input gates, and none of PDCR, PDCRB and CS runs beside another. The core 
 | `tests/faults/layout_share_open.patch` | aardec_crpd | line 0's share switch left off the CS bus in the drawing alone | LVS |
 | `tests/faults/no_interlock.patch` | aardec_crpd | share switch gate on GP instead of the interlock output, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`; the fault raised it from 1.025 to 1.479 at tt |
 | `tests/faults/share_request_switch.patch` | aardec_crpd | share switch driven from the share request, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`, and the fault raised it only from 1.025 to 1.060 at tt |
+| `tests/faults/no_interlock.patch`, second entry | aardec | the same interlock slip, seen through the model's parameter runs | listed: the clean core already misses `model_energy_ratio`; the fault raised the model's ratio from 0.989 to 1.424 at tt |
+| `tests/faults/pdcr_late.patch` | aardec | the PDCR decision taken an access late, from the access being started | `logic_failures` |
 
 The rises in the last two rows come from `signoff sim signoff/aardec_crpd.toml predecoder --corner tt`
 on patched copies of the compact drawing, extracted, before the peer was given the core's wiring.
 
+The model's rise comes from `signoff sim signoff/aardec.toml model --corner tt` on a patched copy,
+with the compact drawing and the present peer.
+
 Open items, all listed in `signoff/pending`: the energy row and its stretch companion on random
-addresses, the two energy faults of the drawn core, the energy model, the logic bench and
-OpenROAD flow, the logic fault and the leakage stretch row.
+addresses, the own row on the model's ratio, the three energy faults of the drawn core, which
+cannot show a catch while the clean core misses the row, and the leakage stretch row.
 
 ## Running it
 
 You need ngspice 45 with KLU and the OSDI models of the kit, Icarus Verilog 13, Python 3 with NumPy
-and pytest, KLayout with its Python module (in `PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 kit
+and pytest (and matplotlib for the plots), KLayout with its Python module (in `PYTHON_EXE`), Magic
+and Netgen, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit
 under `PDK_ROOT`, and `signoff`, the sign-off tool this project is
 judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed is listed in `signoff/pending`.
@@ -124,7 +159,8 @@ configuration in `signoff/` (side by side, each to its end) and the list of open
 make check
 ```
 
-`bash .ci/run` installs what CI needs and runs `make check` in a fresh clone.
+`bash .ci/run` installs what CI needs and runs `make check` in a fresh clone. `make logic` runs the
+logic testbenches and `make flow` the OpenROAD flow on their own.
 
 Longer records are make targets outside CI, and their results are kept in `doc/runs/`:
 `make share-sweep` (share switch sizing at ss and sf), `make predecoder-corners` (energy split at the
@@ -151,6 +187,7 @@ The whole CI run took 26 min 38 s of wall time, most of it the five marches side
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet, for a designer who integrates the macro.
 - `doc/design_review.rst` holds the findings of the plan review, their fixes and the runs that cover them.
 - `doc/failures.rst` keeps every design failure met so far, with its cause and fix.
 - `doc/runs/` keeps the records of runs outside CI.
