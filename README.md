@@ -35,7 +35,8 @@ other block as schematic (hand-written SPICE with junction areas and estimated w
 sign-off's own table labels these rows "on the schematic" for that reason. `signoff/aardec_crpd.toml`
 checks the drawn core alone: DRC, LVS and the energy row on the extracted netlist. Every run uses
 ngspice with the kit's models, one thread per run. "CI" in the run column is the CI run of
-2026-12-23, `bash .ci/run` in a clean clone, in which both configurations ended in SIGNOFF OPEN.
+2026-12-23 at commit 25fde02, `bash .ci/run` in a clean clone, in which both configurations ended
+in SIGNOFF OPEN.
 Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
@@ -168,22 +169,27 @@ five corners) and `make snm-fs-300` (300 mismatch samples of the read SNM at fs)
 
 ## Run times
 
-Time of one run of each bench, one thread per run, from the run folders of the CI run of
-2026-12-23 on 8 cores, with six runs of `signoff/aardec.toml` and two of
-`signoff/aardec_crpd.toml` side by side:
+Time of one run of each bench, from the run folders of the CI run at 25fde02 on 8 cores, with
+seven runs of `signoff/aardec.toml` and two of `signoff/aardec_crpd.toml` side by side. Every
+ngspice run has one thread, so its wall time is its CPU time. The flow uses two threads, and its
+CPU time (user and system) was taken from a run of `signoff sim signoff/aardec.toml flow` outside CI.
 
-| bench | run | time per run | runs in CI |
-|---|---|---|---|
-| march | one corner, 1312 ns of the whole slice | 21 to 24 min | 5 |
-| read | one corner and temperature, 112 ns of the whole slice | 2.6 to 3.0 min | 3, and 1 more for the fault |
-| predecoder | one corner or sample, 9 Gray steps | 10 to 13 s | 65 in aardec, 5 in aardec_crpd, up to 10 more for its faults |
-| predecoder_random | one corner, 16 steps | 15 to 19 s | 5 |
-| snm | one sample | below 1 s | 150 (30 samples at each corner) |
-| leakage | ff, 500 ns idle | 51 s | 1 |
-| DRC, LVS and extraction of aardec_crpd | the drawn core | about 20 s | 1, and 1 more for each fault |
-| column, sense_offset, share, ctrl | design benches outside CI | not timed here | 0 |
+| bench | run | time per run | CPU time per run | runs in CI |
+|---|---|---|---|---|
+| march | one corner, 1312 ns of the whole slice | 23 to 26 min | the same | 5 |
+| read | one corner and temperature, 112 ns of the whole slice | 2.4 to 2.6 min | the same | 3, and 1 more for the fault |
+| predecoder | one corner or sample, 9 Gray steps | 11 to 19 s | the same | 65 in aardec, 5 in aardec_crpd, up to 10 more for its faults |
+| predecoder_random | one corner, 16 steps | 16 to 20 s | the same | 5 |
+| snm | one sample | below 1 s | the same | 150 (30 samples at each corner) |
+| leakage | ff, 500 ns idle | 43 s | the same | 1 |
+| model | one corner, six decks in turn | 70 to 98 s | the same | 5, and up to 5 more for its fault |
+| logic | both testbenches in Icarus | below 1 s | below 1 s | 1, and 1 more for its fault |
+| flow | synthesis to routing and timing at two corners | 66 s | about 101 s | 1 |
+| DRC, LVS and extraction of aardec_crpd | the drawn core | about 20 s | the same | 1, and 1 more for each fault |
+| column, sense_offset, share, ctrl | design benches outside CI | not timed here | | 0 |
 
-The whole CI run took 26 min 38 s of wall time, most of it the five marches side by side.
+The whole CI run took 30 min 4 s of wall time, most of it the five marches side by side. In the
+second release's CI each march took 21 to 24 min.
 
 ## Documents
 
