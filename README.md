@@ -178,7 +178,7 @@ CPU time (user and system) was taken from a run of `signoff sim signoff/aardec.t
 |---|---|---|---|---|
 | march | one corner, 1312 ns of the whole slice | 23 to 26 min | the same | 5 |
 | read | one corner and temperature, 112 ns of the whole slice | 2.4 to 2.6 min | the same | 3, and 1 more for the fault |
-| predecoder | one corner or sample, 9 Gray steps | 11 to 19 s | the same | 65 in aardec, 5 in aardec_crpd, up to 10 more for its faults |
+| predecoder | one corner or sample, 9 Gray steps | 10 to 19 s | the same | 65 in aardec, 5 in aardec_crpd, up to 10 more for its faults |
 | predecoder_random | one corner, 16 steps | 16 to 20 s | the same | 5 |
 | snm | one sample | below 1 s | the same | 150 (30 samples at each corner) |
 | leakage | ff, 500 ns idle | 43 s | the same | 1 |
