@@ -39,6 +39,9 @@ module aardec_logic_tb;
   int          checks = 0;
   int          failures = 0;
   int          accesses = 0;
+  int          pair0_accesses = 0;
+  int          steady_accesses = 0;
+  int          consecutive_steps = 0;
   logic [7:0]  previous_gray;
   int          previous_access;
 
@@ -205,9 +208,15 @@ module aardec_logic_tb;
       // Step exactly one bit of G on a consecutive address
       if (access >= 0 && present == 0 && first_half) begin
         accesses++;
+        if (moves_pair0(access))
+          pair0_accesses++;
+        else
+          steady_accesses++;
         if (previous_access == access - 1 && access > 0
-            && program_address[access] == program_address[access - 1] + 8'd1)
+            && program_address[access] == program_address[access - 1] + 8'd1) begin
+          consecutive_steps++;
           check("bits changed on a consecutive step", 8'(count_ones(gray ^ previous_gray)), 8'd1, 4);
+        end
         previous_gray   = gray;
         previous_access = access;
       end
@@ -269,8 +278,14 @@ module aardec_logic_tb;
     end
 
     #(PERIOD);
+    // Refuse a pass that rests on too few cases of either PDCR decision or of the one-bit rule
     if (accesses < 1500)
       $fatal(1, "only %0d accesses were checked", accesses);
+    if (pair0_accesses < 500 || steady_accesses < 200 || consecutive_steps < 500)
+      $fatal(1, "too few cases: %0d accesses that move pair 0, %0d that keep it, %0d consecutive steps",
+             pair0_accesses, steady_accesses, consecutive_steps);
+    $display("aardec_logic_tb: %0d accesses move pair 0, %0d keep it, %0d consecutive steps",
+             pair0_accesses, steady_accesses, consecutive_steps);
     $display("aardec_logic_tb: %0d accesses, %0d checks, %0d failures", accesses, checks, failures);
     $finish;
   end
