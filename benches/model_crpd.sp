@@ -17,10 +17,11 @@ xbpdcr pdcrs pdcr vpdcr 0 bench_buffer_pdcr
 
 * Recycling predecoder on four line loads
 xrec g0 g1 pdcr l0 l1 l2 l3 vline vctrl 0 aardec_crpd
-xl0 l0 vrows 0 aardec_pdl_load n=64
-xl1 l1 vrows 0 aardec_pdl_load n=64
-xl2 l2 vrows 0 aardec_pdl_load n=64
-xl3 l3 vrows 0 aardec_pdl_load n=64
+* n=64, because each line feeds 64 of the 256 row decoders
+xload_l0 l0 vrows 0 aardec_pdl_load n=64
+xload_l1 l1 vrows 0 aardec_pdl_load n=64
+xload_l2 l2 vrows 0 aardec_pdl_load n=64
+xload_l3 l3 vrows 0 aardec_pdl_load n=64
 
 * Pair 0 codes 0 1 3 2 0 1 2 1 1, one access every 20 ns from 20 ns
 * The first change leaves the share node at its working level and is not measured. Then come

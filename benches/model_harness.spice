@@ -30,6 +30,7 @@ xpair2 g4 g5 p2l0 p2l1 p2l2 p2l3 vpair2 0 aardec_pd
 xpair3 g6 g7 wle p3l0 p3l1 p3l2 p3l3 vpair3 0 aardec_pd_en
 
 * Line loads on the row supply, as the row decoders are
+* n=64, because each line feeds 64 of the 256 row decoders
 xload0_0 p0l0 vrows 0 aardec_pdl_load n=64
 xload0_1 p0l1 vrows 0 aardec_pdl_load n=64
 xload0_2 p0l2 vrows 0 aardec_pdl_load n=64

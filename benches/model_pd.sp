@@ -15,10 +15,11 @@ xbg1 g1s g1 vbench 0 bench_buffer
 
 * Plain predecoder of pairs 1 and 2
 xpair g0 g1 a0 a1 a2 a3 vpair 0 aardec_pd
-xla0 a0 vrows 0 aardec_pdl_load n=64
-xla1 a1 vrows 0 aardec_pdl_load n=64
-xla2 a2 vrows 0 aardec_pdl_load n=64
-xla3 a3 vrows 0 aardec_pdl_load n=64
+* n=64, because each line feeds 64 of the 256 row decoders
+xload_a0 a0 vrows 0 aardec_pdl_load n=64
+xload_a1 a1 vrows 0 aardec_pdl_load n=64
+xload_a2 a2 vrows 0 aardec_pdl_load n=64
+xload_a3 a3 vrows 0 aardec_pdl_load n=64
 
 * Conventional peer of pair 0
 * Its nets carry the capacitance of the matching extracted nets of the drawn aardec_crpd, taken
@@ -28,10 +29,11 @@ cp0 p0 0 1.52f
 cp1 p1 0 1.52f
 cp2 p2 0 1.52f
 cp3 p3 0 1.52f
-xlp0 p0 vrows 0 aardec_pdl_load n=64
-xlp1 p1 vrows 0 aardec_pdl_load n=64
-xlp2 p2 vrows 0 aardec_pdl_load n=64
-xlp3 p3 vrows 0 aardec_pdl_load n=64
+* n=64, because each line feeds 64 of the 256 row decoders
+xload_p0 p0 vrows 0 aardec_pdl_load n=64
+xload_p1 p1 vrows 0 aardec_pdl_load n=64
+xload_p2 p2 vrows 0 aardec_pdl_load n=64
+xload_p3 p3 vrows 0 aardec_pdl_load n=64
 
 * Codes 0 1 3 2 0 3 0 0, one access every 20 ns from 20 ns
 * Four one-bit changes, two two-bit changes and an access that leaves the pair alone

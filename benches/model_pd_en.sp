@@ -15,10 +15,11 @@ xbwle wles wle vbench 0 bench_buffer
 
 * Pair 3 predecoder on four line loads
 xpair3 g0 g1 wle l0 l1 l2 l3 vpair3 0 aardec_pd_en
-xl0 l0 vrows 0 aardec_pdl_load n=64
-xl1 l1 vrows 0 aardec_pdl_load n=64
-xl2 l2 vrows 0 aardec_pdl_load n=64
-xl3 l3 vrows 0 aardec_pdl_load n=64
+* n=64, because each line feeds 64 of the 256 row decoders
+xload_l0 l0 vrows 0 aardec_pdl_load n=64
+xload_l1 l1 vrows 0 aardec_pdl_load n=64
+xload_l2 l2 vrows 0 aardec_pdl_load n=64
+xload_l3 l3 vrows 0 aardec_pdl_load n=64
 
 * Codes 0 0 1 3 2 0 3 0 0, one access every 20 ns from 20 ns
 * Accesses that keep the code, four one-bit and two two-bit changes, and a last access

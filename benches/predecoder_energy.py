@@ -18,7 +18,7 @@ COLUMNS = ["v(g0s)", "v(g1s)", "v(g0r)", "v(g1r)", "v(pdcrs)", "v(vline)", "v(l0
            "i(vline)", "i(vctrl)", "i(vpdcr)", "i(vpeer)", "i(vpin)"]
 
 
-def load_waves(path):
+def load_waves(path, columns=COLUMNS):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as handle:
         header = handle.readline().split()
@@ -31,7 +31,7 @@ def load_waves(path):
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: garbled data")
     waves = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in COLUMNS if name not in waves]
+    missing = [name for name in columns if name not in waves]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return waves

@@ -17,7 +17,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(BENCHES))
 import aardec_model as model  # noqa: E402
-from predecoder_energy import crossings, integral  # noqa: E402
+from predecoder_energy import crossings, integral, load_waves as read_waves  # noqa: E402
 
 STEP_PERIOD = 20e-9
 FIRST_CHANGE = 20e-9
@@ -168,6 +168,12 @@ def control(name, accesses):
     ]
 
 
+def line_loads(prefix):
+    """Loads of the four lines prefix0 to prefix3 on the row supply."""
+    return ["* n=64, because each line feeds 64 of the 256 row decoders"] + [
+        f"xload_{prefix}{index} {prefix}{index} vrows 0 aardec_pdl_load n=64" for index in range(4)]
+
+
 GENERATED = "* Written by python3 model/model_bench.py --write-decks; change the stimulus there."
 
 
@@ -193,10 +199,7 @@ def crpd_deck():
         "",
         "* Recycling predecoder on four line loads",
         "xrec g0 g1 pdcr l0 l1 l2 l3 vline vctrl 0 aardec_crpd",
-        "xl0 l0 vrows 0 aardec_pdl_load n=64",
-        "xl1 l1 vrows 0 aardec_pdl_load n=64",
-        "xl2 l2 vrows 0 aardec_pdl_load n=64",
-        "xl3 l3 vrows 0 aardec_pdl_load n=64",
+        *line_loads("l"),
         "",
         f"* Pair 0 codes {' '.join(map(str, codes))}, one access every 20 ns from 20 ns",
         "* The first change leaves the share node at its working level and is not measured. Then come",
@@ -242,20 +245,14 @@ def pd_deck():
         "",
         "* Plain predecoder of pairs 1 and 2",
         "xpair g0 g1 a0 a1 a2 a3 vpair 0 aardec_pd",
-        "xla0 a0 vrows 0 aardec_pdl_load n=64",
-        "xla1 a1 vrows 0 aardec_pdl_load n=64",
-        "xla2 a2 vrows 0 aardec_pdl_load n=64",
-        "xla3 a3 vrows 0 aardec_pdl_load n=64",
+        *line_loads("a"),
         "",
         "* Conventional peer of pair 0",
         "* Its nets carry the capacitance of the matching extracted nets of the drawn aardec_crpd, taken",
         "* from the predecoder bench's harness.",
         f"xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd {parameters}",
         *[f"cp{index} p{index} 0 {value}" for index, value in enumerate(outputs)],
-        "xlp0 p0 vrows 0 aardec_pdl_load n=64",
-        "xlp1 p1 vrows 0 aardec_pdl_load n=64",
-        "xlp2 p2 vrows 0 aardec_pdl_load n=64",
-        "xlp3 p3 vrows 0 aardec_pdl_load n=64",
+        *line_loads("p"),
         "",
         f"* Codes {' '.join(map(str, codes))}, one access every 20 ns from 20 ns",
         "* Four one-bit changes, two two-bit changes and an access that leaves the pair alone",
@@ -286,10 +283,7 @@ def pd_en_deck():
         "",
         "* Pair 3 predecoder on four line loads",
         "xpair3 g0 g1 wle l0 l1 l2 l3 vpair3 0 aardec_pd_en",
-        "xl0 l0 vrows 0 aardec_pdl_load n=64",
-        "xl1 l1 vrows 0 aardec_pdl_load n=64",
-        "xl2 l2 vrows 0 aardec_pdl_load n=64",
-        "xl3 l3 vrows 0 aardec_pdl_load n=64",
+        *line_loads("l"),
         "",
         f"* Codes {' '.join(map(str, codes))}, one access every 20 ns from 20 ns",
         "* Accesses that keep the code, four one-bit and two two-bit changes, and a last access",
@@ -416,28 +410,14 @@ def simulate(folder):
 # Waveforms
 
 def load_waves(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Read a wrdata file, as the predecoder bench's script does."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
-        raise BenchError(f"{path.name}: no wrdata header")
-    if not rows or any(len(row) != len(header) for row in rows):
-        raise BenchError(f"{path.name}: ragged or empty data")
     try:
-        data = np.array(rows, dtype=float)
+        return read_waves(path, columns)
     except ValueError as error:
-        raise BenchError(f"{path.name}: {error}") from None
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path.name}: garbled data")
-    waves = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in columns if name not in waves]
-    if missing:
-        raise BenchError(f"{path.name}: missing {', '.join(missing)}")
-    return waves
+        raise BenchError(str(error).replace(str(path), path.name)) from None
 
 
 def supply_level(vdd):
