@@ -16,10 +16,12 @@ export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Repair to 50 ps beyond zero, so that the sign-off timing with its own parasitics keeps a margin
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # Floorplan and placement
+# The block has a few dozen cells, so a sparse core leaves room for the clock tree and repair buffers
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 
