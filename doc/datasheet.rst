@@ -321,7 +321,7 @@ Results
 -------
 
 Every figure in this section comes from the CI run of 2026-12-23 (``bash .ci/run`` in a clean clone
-at commit 3ec0bae), unless a table names another run. CI runs two configurations of the sign-off.
+at commit 25fde02), unless a table names another run. CI runs two configurations of the sign-off.
 ``signoff/aardec.toml`` simulates the whole slice and the predecoder benches with ``aardec_crpd``
 extracted from its layout and every other block from its schematic, which carries junction areas
 and estimated wire loads. The sign-off's own table labels these rows "on the schematic" for that
@@ -522,7 +522,7 @@ consecutive trace of 16 steps and a seeded random trace of 13 steps that no para
 pair 0 alone, over both traces.
 
 The figures below come from ``signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs``, run for
-this datasheet. The long traces have 100,000 steps: consecutive Gray addresses, seeded random
+this datasheet, and the CI run printed the same values. The long traces have 100,000 steps: consecutive Gray addresses, seeded random
 addresses and one repeated address. The ratios compare the recycling pair 0 with the conventional
 peer on the same trace. On the repeated trace neither side switches, so that ratio compares leakage
 alone.
@@ -655,7 +655,7 @@ the routed parasitics and a 5 % derate.
      - flow
 
 These figures come from ``signoff sim signoff/aardec.toml logic`` and ``signoff sim
-signoff/aardec.toml flow``, run for this datasheet.
+signoff/aardec.toml flow``, run for this datasheet, and the CI run printed the same values.
 
 Layout and area
 ~~~~~~~~~~~~~~~
