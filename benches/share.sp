@@ -12,8 +12,6 @@ vbench vbench 0 {vdd}
 * Line A starts high, line B low, and they swap at 20, 40 and 60 ns
 vda da 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 vdb db 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd})
-vdab dab 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd})
-vdbb dbb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 
 * PDCR high from 2.5 ns before each swap to 7.5 ns after it
 vpdcrs pdcr 0 pwl(0 0 17.5n 0 17.6n {vdd} 27.5n {vdd} 27.6n 0 37.5n 0 37.6n {vdd}
@@ -24,14 +22,12 @@ vpdcrbs pdcrb 0 pwl(0 {vdd} 17.5n {vdd} 17.6n 0 27.5n 0 27.6n {vdd} 37.5n {vdd} 
 * Source buffers, PDCR on its own supply
 xbda da dai vbench 0 bench_buffer
 xbdb db dbi vbench 0 bench_buffer
-xbdab dab dabi vbench 0 bench_buffer
-xbdbb dbb dbbi vbench 0 bench_buffer
 xbp pdcr pdcri vpdcr 0 bench_buffer_pdcr
 xbpb pdcrb pdcrbi vpdcr 0 bench_buffer_pdcr
 
 * Two drivers on one share node, each with a full line
-xa dai dabi pdcri pdcrbi linea cs vline vctrl 0 aardec_crd wsw={wsw} lsw={lsw}
-xb dbi dbbi pdcri pdcrbi lineb cs vline vctrl 0 aardec_crd wsw={wsw} lsw={lsw}
+xa dai pdcri pdcrbi linea cs vline vctrl 0 aardec_crd wsw={wsw} lsw={lsw}
+xb dbi pdcri pdcrbi lineb cs vline vctrl 0 aardec_crd wsw={wsw} lsw={lsw}
 xla linea vline 0 aardec_pdl_load n=64
 xlb lineb vline 0 aardec_pdl_load n=64
 
