@@ -44,11 +44,12 @@ L1, L2, L3, L4, L5, L6 = LEVELS
 
 # Vertical buses on Metal3 left of the slices, with no address beside its complement and
 # PDCR apart from PDCRB
-BUS_X = {"PDCR": -0.45, "G1": -1.0, "G0": -1.55, "PDCRB": -2.1, "G1B": -2.65, "G0B": -3.2}
+# They are 1 um apart, because at the minimum pitch each one coupled about 2.7 fF to its neighbour.
+BUS_X = {"PDCR": -0.55, "G1": -1.55, "G0": -2.55, "PDCRB": -3.55, "G1B": -4.55, "G0B": -5.55}
 DRIVER_X = 6.42
 CS_X = 8.32
-STRAP_X = {"VSS": -3.85, "VDDC": -4.4, "VDD": 8.95}
-LEFT, RIGHT = -4.65, 9.25
+STRAP_X = {"VSS": -6.2, "VDDC": -6.75, "VDD": 8.95}
+LEFT, RIGHT = -7.0, 9.25
 VDDC_END, VDD_START = 6.0, 6.3
 PTAP_END = 6.1
 
@@ -275,13 +276,16 @@ def build_slice(layout):
 
     # Draw the straps, each down or up to the track it joins
     straps = [
-        (0.15, N_PAD, L5), (1.29, N_PAD, P_PAD), (1.86, N_PAD, P_PAD), (2.37, P_PAD, L4),
+        (1.29, N_PAD, P_PAD), (1.86, N_PAD, P_PAD), (2.37, P_PAD, L4),
         (2.94, N_PAD, L4), (4.08, N_PAD, L3), (4.2, P_PAD, L3), (4.71, N_PAD, L4), (5.28, P_PAD, L4),
     ]
     for x, y1, y2 in straps:
         draw.vwire("metal2", x, y1, y2)
         if x not in (1.29, 1.86, 4.2):
             draw.via1(x, y2)
+
+    # Join the decoder's NMOS output to D in its own row, away from the PDCR feed over the channel
+    draw.hwire("metal2", 0.15, 1.29, N_PAD)
 
     # Drop the full straps and the upper half of S to their tracks
     # The two halves of S overlap on Metal2, so one via serves both.
@@ -292,7 +296,7 @@ def build_slice(layout):
     # GN runs under the X track to the output NMOS and joins the switch-gate inverter on L4.
     gn_x = DRIVER_X - 0.36
     tracks = [
-        ("D", L5, 0.15, n["MNP2"].gate_x()), ("X", L2, 1.86, n["MNP1"].gate_x()),
+        ("D", L5, 1.29, n["MNP2"].gate_x()), ("X", L2, 1.86, n["MNP1"].gate_x()),
         ("GN", L4, 2.37, n["MNS"].gate_x()), ("GN", L1, 2.94, gn_x), ("GN", L2, gn_x, n["MNL"].gate_x()),
         ("S", L3, 4.08, n["MSN"].gate_x()), ("GP", L4, 4.71, mpl.pad_x(1)),
     ]
@@ -433,6 +437,7 @@ def main():
         return base + (k + 1) * PITCH - y if k % 2 else base + k * PITCH + y
 
     # Feed the gates of each slice from the buses, line k on code k of G1 G0
+    top_feed = {}
     for k in range(4):
         feeds = {"GA": "G0B" if k & 1 else "G0", "GB": "G1B" if k & 2 else "G1",
                  "PDCR": "PDCR", "PDCRB": "PDCRB"}
@@ -440,14 +445,14 @@ def main():
             x, y = ports[port]
             draw.hwire("metal1", BUS_X[bus], x, at(k, y), 0.16, end=0.13)
             draw.via12(BUS_X[bus], at(k, y))
+            top_feed[bus] = max(top_feed.get(bus, 0.0), at(k, y))
         x, y = ports["LINE"]
         draw.label("metal2", x, at(k, y), f"L{k}")
 
-    # Run the buses from the input stage to the last slice
-    top_feed = max(at(3, ports[port][1]) for port in ("GA", "GB", "PDCR", "PDCRB"))
+    # Run each bus from the input stage to its last feed
     for index, (source, output) in enumerate([("PDCR", "PDCRB"), ("G1", "G1B"), ("G0", "G0B")]):
-        draw.vwire("metal3", BUS_X[output], INPUT_LEVELS[2 * index], top_feed)
-        draw.vwire("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], top_feed)
+        draw.vwire("metal3", BUS_X[output], INPUT_LEVELS[2 * index], top_feed[output])
+        draw.vwire("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], top_feed[source])
         draw.label("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], source)
 
     # Run the share node from the first slice's switch to the last one's
