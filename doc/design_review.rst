@@ -147,10 +147,9 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - serious
      - A fault in the drawn core patches the layout script and the schematic alike, and its
        build draws the core again.
-     - The interlock and share-request faults of ``signoff/aardec_crpd.toml``, which redraw the
-       core in the copy, and the interlock fault's second entry in ``signoff/aardec.toml`` on the
-       model's ratio. All three stay in ``signoff/pending`` while the clean extracted core misses
-       ``energy_ratio``, since none can show a catch until it passes.
+     - The pre-driver fault ``gp_on_decode`` in ``signoff/aardec_crpd.toml`` and in
+       ``signoff/aardec.toml``, on ``energy_ratio`` and on the model's ratio, whose builds redraw
+       the core in the copy.
    * - R17
      - LVS refuses the wire-estimate capacitors of the core, and control PMOS with their bulks on
        VDDC would need a second n-well.
@@ -169,10 +168,56 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - Only the core would carry extracted wires, so the peer would be judged without its own.
      - minor
      - The peer's inputs, complements, decode outputs and lines carry the capacitance of the
-       core's extracted G0, G1, G0B, G1B, DB and L nets.
+       core's extracted G0, G1, G0B, G1B, D and L nets.
      - The predecoder benches, whose harness holds the figures of the present drawing.
    * - R20
      - A model that charges E_pdcr on every access overprices repeated traces.
      - minor
      - E_pdcr is charged only on accesses that change pair 0.
      - The model bench's repeated trace of 100,000 steps, and ``tests/test_model.py``.
+   * - R21
+     - After the PDCR fall the rising line's PMOS charges CS and, through the falling line's
+       switch that is still closed, the falling line, whose NMOS dumps it. The landed core lost
+       about 3.6 fJ per changing step at tt and ff this way, which no supply current shows.
+     - serious
+     - The waste is measured with zero-volt sources in series with each share switch and output
+       device, against a budget of 2 fJ per changing step. In the chosen driver the switch gate
+       is the inverse of GN, so the old line's switch opens as S falls, while GN is still below
+       the NMOS threshold. The waste is 1.7, 1.3 and 2.2 fJ at tt, ss and ff on the schematic
+       with the budget wiring, so ff stays over the budget.
+     - The circuit study (``make crd-study``), recorded in ``doc/runs/recycling_study.txt``.
+   * - R22
+     - The gate before drawing rested on the offset between the lumped schematic and the
+       extraction, whose sign was not known.
+     - serious
+     - The gate is 0.796 + (L - E) at ss and ff, with L - E from the landed core extracted at
+       0.30 times its wiring against its schematic with the same per-net totals lumped. L - E
+       came out at 0.025 to 0.035, so the gate was 0.821 at ss and 0.831 at ff.
+     - The calibration table of the circuit study.
+   * - R23
+     - A route budget of 1.5 fF was below any drawn figure.
+     - serious
+     - Routes are budgeted at 2.5 fF each. The drawn routes still carry 5.8 to 8.5 fF, and the
+       energy row is met with them.
+     - The net table of ``doc/runs/recycling_layout.txt`` (``benches/net_table.py`` on the
+       extraction).
+   * - R24
+     - With the switch gate on X or D, CS idles at the selected line's level less a threshold,
+       and the selected line's closed switch feeds the three idle ones.
+     - minor
+     - The model's parameter runs are taken on the new core, and the leakage bench reports the
+       slice with it.
+     - The model bench and the leakage bench at ff.
+   * - R25
+     - The budget of 7 rises per changing step holds in one form of each cut only.
+     - minor
+     - The budget counts the rises of the chosen form. It has no share request of its own, and
+       S rises in the new line's slice alone, with D and X there and GP and GN in the old line's.
+     - The rise table of the circuit study.
+   * - R26
+     - The first access after reset holds PDCR for 15 ns, not 10 ns, which matters for a latch
+       node that holds dynamically.
+     - minor
+     - The droop of the dynamic latch node is run at ff and 105 C over 15 ns and over longer
+       holds, and the datasheet limits PDCR high to 200 ns.
+     - The droop bench (``signoff sim signoff/aardec.toml droop --corner ff --schematic``).

@@ -311,6 +311,66 @@ Energy row held to the schematic item
   lists only the drawn core and its slice. The row is now judged on the extracted core.
 
 
+Recycling core that saves
+-------------------------
+
+Figures in this section come from the circuit study (``make crd-study``, recorded in
+``doc/runs/recycling_study.txt``) on the schematic with the per-net budget wiring lumped on, at
+tt, ss and ff, unless an entry names an extracted run. The gate before drawing was 0.796 + (L - E)
+at ss and ff, with L - E from the calibration below.
+
+Lumped schematic above the scaled extraction
+  The landed core extracted at 0.30 times its wiring gave 0.758 at tt, 0.783 at ss and 0.773 at ff,
+  and its schematic with the same per-net totals lumped gave 0.790, 0.808 and 0.807. The lumped
+  schematic therefore reads 0.025 to 0.035 high, the opposite sign to the first drawing, and the
+  gate became 0.821 at ss and 0.831 at ff.
+
+Landed core at the budget wiring
+  The landed circuit (static latch, NAND decode with DB, SHB request and interlock) gave 0.824,
+  0.841 and 0.840. It misses the gate at ss and ff and has 10 rises per changing step, so a new
+  drawing of the same circuit could not close the row.
+
+Share switch on X or D with a static latch
+  The switch gate from NOR(X, D) and an inverter, GN = NOR3(X, D, S) and GP = NAND(X, D), with the
+  static latch, gave 0.764, 0.779 and 0.786 with the NAND decode and 0.752, 0.775 and 0.775 with
+  the NOR decode, which lets DB go. Both pass the gate, but the keeper and XB still swing on every
+  change, so the dynamic latch was tried next.
+
+Dynamic latch with the NOR3 interlock
+  The same form with a dynamic latch gave 0.714, 0.722 and 0.731, and 0.714, 0.723 and 0.731 with a
+  0.25 um switch-gate PMOS, which closes the switch after the NMOS is off at ff. The hand-over
+  waste of the second was 1.9, 1.4 and 2.4 fJ per changing step at tt, ss and ff, over the 2 fJ
+  budget at ff. It was not kept, because its third NOR input did not pay for itself (next entry).
+
+NMOS driver that does not wait for the switch
+  Tied off, the S input of the NOR3 left the ratio at 0.711 at tt against 0.714 with it. The
+  share ends before GN can rise again, so the input guards nothing that the bench can see, and a
+  fault built on it could never be caught. The input was dropped. GN = NOR(X, D) now drives the
+  output NMOS directly, and the switch gate is its inverse, which closes the switch one stage after
+  the NMOS is off. This circuit gave 0.686, 0.698 and 0.700, 0.724 to 0.738 at 1.5 times the
+  budget wiring and 0.761 to 0.775 at twice it, with 1.7, 1.3 and 2.2 fJ of hand-over waste. The
+  ff figure stays over the 2 fJ budget.
+
+First drawing of the NOR-gated driver
+  The slice was drawn as one NMOS and one PMOS row 4 um apart, odd slices mirrored, and the six
+  buses on Metal3 at a 0.55 um pitch left of the slices. It was DRC clean and matched in LVS, and
+  gave 0.804, 0.816, 0.815, 0.812 and 0.816 at tt, ss, ff, sf and fs (extracted, `signoff sim
+  signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 5`, peer copied from the same
+  extraction). The buses carried 8.1 to 10.1 fF each, of which 2.7 to 3.4 fF was coupling to each
+  neighbour. The buses were spaced 1 um apart and each now ends at its last feed, which gave
+  0.778, 0.791 and 0.789 at tt, ss and ff. D was then joined to the decoder in the NMOS row, away
+  from the PDCR feed over the channel, and the core now gives 0.773 to 0.786 (the README's
+  figures).
+
+Wiring budgets missed on the drawn core
+  The energy row is met, but the drawing meets its per-net budgets only on L and NN1
+  (``doc/runs/recycling_layout.txt``). The slice nets carry 1.9 to 3.1 fF against 1.2 and 1.5 fF,
+  mostly coupling between the Metal1 tracks of the channel (X to GN 1.0 fF, X to D 0.7 fF). The
+  routes carry 5.8 to 8.5 fF against 2.5 fF, because each bus runs about 21 um from the input
+  stage under the stack, and the peer pays for the G0, G1, G0B and G1B routes as well. They are
+  left as they are, since the ratio has 0.014 of margin at ss.
+
+
 Energy model
 ------------
 

@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (31, 0), (14, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0)}
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     view.load_layout(gds, True)
     view.load_layer_props(f"{KIT}/libs.tech/klayout/tech/sg13g2.lyp")
 
-    # Hide everything but wells, active, poly and the five metals
+    # Hide everything but wells, active, poly and the three metals
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
     view.max_hier()

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Extracted net capacitance of the recycling core against its budgets"""
+
+import argparse
+import collections
+import re
+import sys
+
+SUPPLIES = {"VDD", "VDDC", "VSS"}
+SLICES = 4
+
+# Budgets per net in fF, coupling counted on both nets
+BUDGETS = [
+    ("X", "slice", "x", 1.5),
+    ("D", "decode", "d", 1.5),
+    ("GN", "slice", "gn", 1.2),
+    ("S", "slice", "s", 1.2),
+    ("GP", "slice", "gp", 1.2),
+    ("NN1", "slice", "nn1", 0.15),
+    ("NP1", "slice", "np1", 0.15),
+    ("NS", "decode", "ns", 0.15),
+    ("L", "line", "l", 1.5),
+    ("G0", "route", "g0", 2.5),
+    ("G1", "route", "g1", 2.5),
+    ("G0B", "route", "g0b", 2.5),
+    ("G1B", "route", "g1b", 2.5),
+    ("PDCR", "route", "pdcr", 2.5),
+    ("PDCRB", "route", "pdcrb", 2.5),
+    ("CS", "route", "cs", 2.5),
+]
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+
+
+class TableError(Exception):
+    pass
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise TableError(f"not a SPICE value: {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def net_totals(text):
+    """Wiring capacitance of every signal net in F, coupling counted on both of its nets."""
+    totals = collections.Counter()
+    for line in text.splitlines():
+        if not line.lower().startswith("c"):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise TableError(f"unreadable capacitor: {line}")
+        value = spice_value(fields[3])
+        if value < 0:
+            raise TableError(f"negative capacitor: {line}")
+        for net in fields[1:3]:
+            if net.upper() not in SUPPLIES:
+                totals[net.lower()] += value
+    if not totals:
+        raise TableError("no wiring capacitors in the extracted netlist")
+    return totals
+
+
+def instances(kind, key):
+    """Extracted names of one net: per slice, per decode line or a single route."""
+    if kind == "slice":
+        return [f"xd{index}_{key}" for index in range(SLICES)]
+    if kind in ("decode", "line"):
+        return [f"{key}{index}" for index in range(SLICES)]
+    return [key]
+
+
+def table(totals):
+    rows = []
+    for name, kind, key, budget in BUDGETS:
+        values = []
+        for net in instances(kind, key):
+            if net not in totals:
+                raise TableError(f"net {net} is missing from the extracted netlist")
+            values.append(totals[net] * 1e15)
+        rows.append((name, kind, min(values), max(values), budget))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="extracted aardec_crpd netlist")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.netlist) as handle:
+            rows = table(net_totals(handle.read()))
+    except (OSError, TableError) as error:
+        print(f"net_table: {error}", file=sys.stderr)
+        return 1
+
+    print("| net   | kind   | extracted (fF)  | budget (fF) | within |")
+    print("|-------|--------|-----------------|-------------|--------|")
+    for name, kind, low, high, budget in rows:
+        spread = f"{low:.2f}" if f"{low:.2f}" == f"{high:.2f}" else f"{low:.2f} to {high:.2f}"
+        print(f"| {name:5s} | {kind:6s} | {spread:15s} | {budget:<11.2f} | {'yes' if high <= budget else 'no':6s} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,21 +43,21 @@ Records in `doc/runs/` name their own commands.
 |---|---|---|---|---|---|---|
 | pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, CI | met |
 | pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, CI | met |
-| energy_ratio | at most 0.80 | all five | 0.987 tt, 1.025 ss, 0.994 ff, 1.004 sf, 0.998 fs | extracted core | predecoder, CI (both configurations) | unmet after three recorded attempts, listed |
-| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.524 to 0.575 VDD over 60 samples | extracted core | predecoder with mismatch, CI | met |
+| energy_ratio | at most 0.80 | all five | 0.773 tt, 0.786 ss, 0.785 ff, 0.778 sf, 0.784 fs | extracted core | predecoder, S1 and S2 | met |
+| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.530 to 0.562 VDD over 60 samples | extracted core | predecoder with mismatch, S2 | met |
 | bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
 | slice_power | at most 450 uW | tt | 234 uW | extracted core in the slice | march, CI | met |
-| model_error | at most 10 % | all five | 0.153 tt, 0.162 ss, 0.085 ff, 0.156 sf, 0.152 fs | model against the extracted core with the other predecoders schematic | model, CI | met |
+| model_error | at most 10 % | all five | 0.810 tt, 0.693 ss, 0.851 ff, 0.780 sf, 0.818 fs | model against the extracted core with the other predecoders schematic | model, S2 | met |
 | logic_failures | 0 | one run | 0 of 103,811 checks and 3,975 reset samples | RTL in Icarus | logic, CI | met |
 | flow_violations | 0 | slow and fast | 0 | routed logic on sg13g2_stdcell | flow, CI | met |
 | flow_setup_slack | at least 0 ns | slow and fast, 5 % derate | 0.626 ns slow, 1.073 ns fast | routed logic | flow, CI | met |
 | flow_hold_slack | at least 0 ns | slow and fast, 5 % derate | 0.111 ns slow, 0.120 ns fast | routed logic | flow, CI | met |
-| model_energy_ratio (own row) | at most 0.80 | all five | 0.989 tt, 1.027 ss, 0.998 ff, 1.007 sf, 0.999 fs | model from block runs of the extracted core | model, CI | unmet with energy_ratio, listed |
+| model_energy_ratio (own row) | at most 0.80 | all five | 0.779 tt, 0.792 ss, 0.792 ff, 0.784 sf, 0.790 fs | model from block runs of the extracted core | model, S2 | met |
 | read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, CI | met |
-| energy_ratio_random (stretch) | at most 0.85 | all five | 0.990 tt, 1.028 ss, 0.997 ff, 1.007 sf, 1.000 fs | extracted core | predecoder_random, CI | missed |
+| energy_ratio_random (stretch) | at most 0.85 | all five | 0.770 tt, 0.784 ss, 0.782 ff, 0.776 sf, 0.781 fs | extracted core | predecoder_random, S2 | met |
 | slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4046 nW | schematic slice | leakage, CI | missed |
-| DRC, LVS of aardec_crpd | zero errors, match | | clean, matched, 598.1 um² | drawn core | `signoff/aardec_crpd.toml`, CI | met |
+| DRC, LVS of aardec_crpd | zero errors, match | | clean, matched, 411.5 um² | drawn core | S3 | met |
 
 The march writes and reads a checkerboard and its inverse along a Gray-coded consecutive address
 march over the 16 rows, with the logic in co-simulation. DOUT is strobed at the end of phase 2 of
@@ -66,16 +66,22 @@ output latch or a write on a read shows as bit errors. DOUT stays at least 539 m
 every strobe. The sequencer raises PDCR only ahead of an access whose address changes pair 0, so
 the march sees 48 PDCR pulses.
 
-The energy row is not met once the core is drawn. On the schematic with no wire the ratio is
-0.694 to 0.712 at the five corners (`doc/runs/backannotated.txt`, first row). In the CI run's
-predecoder bench at tt, the extracted core's line supply takes 73 fJ per step, as on the
-schematic, but its control takes 77 fJ against 30 fJ and its PDCR driver 16 fJ against 10 fJ,
-while the peer takes 169 fJ with the same wiring on its own nets. The wiring of the drawn slices
-thus costs about 50 fJ per step, where the limit leaves about 17 fJ. The attempts (the first
-drawing at 1.22 to 1.27, switch and inverter sizes and a 10 ns share on the back-annotated
-schematic, and two compact drawings) are in `doc/failures.rst` and `doc/runs/backannotated.txt`,
-and the row stands in `signoff/pending` with its best figures. Closing it needs a slice folded
-around its latch or fewer toggling nets per slice.
+The energy row is met on the extracted core at every corner, with 0.014 to spare at ss. At tt
+the recycling predecoder takes 131.3 fJ per step (74.0 fJ on the line supply, 40.8 fJ of control
+and 16.5 fJ for PDCR and its complement) against the peer's 169.8 fJ with the same wiring on its own
+nets (S1). Each line driver holds its decoded value on a dynamic latch node while PDCR is high, and
+its share switch gate is the inverse of its NMOS pre-driver, NOR(X, D), so only the new line's
+switch closes and only five nets rise per changing step. The circuit was chosen by a study of six
+candidates on the schematic with budget wiring (`make crd-study`, `doc/runs/recycling_study.txt`),
+and its drawing, attempts and net table are in `doc/failures.rst` and `doc/runs/recycling_layout.txt`.
+
+The runs named S1 to S3 were made at the commit that carries these figures, from the project's root:
+
+| run | command |
+|---|---|
+| S1 | `signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 5` |
+| S2 | `signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 4` |
+| S3 | `signoff run signoff/aardec_crpd.toml --only drc,lvs` |
 
 The slice leakage at ff and 105 C is 20 times the stretch row. The cells are built from sg13_lv,
 the kit's low-voltage core MOS, which comes with one threshold only.
@@ -90,9 +96,9 @@ C_L VDD (VDD - V_new) plus the control and PDCR energy, a change of an upper pai
 driver's, and every access adds the WLE pulse on a pair 3 line and the leakage over 20 ns. The bench
 (`model/model_bench.py`) compares the model with the whole predecoder on transistors on a consecutive
 and a random trace that no parameter run used, and prices consecutive, random and repeated traces
-of 100,000 steps. At tt the whole predecoder takes 418.5 fJ per step on consecutive addresses,
-688.4 fJ on random ones and 208.0 fJ on a repeated one (model, CI). The model prices the recycling
-pair 0 at 0.989 of its peer at tt, within 0.004 of the transistor energy_ratio at every corner.
+of 100,000 steps. At tt the whole predecoder takes 384.2 fJ per step on consecutive addresses,
+654.7 fJ on random ones and 208.1 fJ on a repeated one (model, S2). The model prices the recycling
+pair 0 at 0.779 of its peer at tt, 0.006 to 0.008 above the transistor energy_ratio at every corner.
 
 `rtl/aardec_logic.sv` wires the Gray address register and the four-phase sequencer. Its testbench
 (`tb/aardec_logic_tb.sv`) checks every half phase against a reference model of the access table
@@ -110,11 +116,13 @@ named runs.
 ![Drawn recycling predecoder](doc/aardec_crpd_layout.png)
 
 `layout/aardec_crpd.py` draws the recycling predecoder with klayout.db and the kit's PCells, and
-`make layout` writes `build/gds/aardec_crpd.gds`. One line slice is drawn once and placed four
-times in a column in the same orientation, with dummy rows at both ends and the input inverters
-below. The address, PDCR, PDCRB and share buses run vertically on Metal5, PDCR directly over the
-latch input gates, and none of PDCR, PDCRB and CS runs beside another. The core measures 18.05 by
-33.14 um, 598.1 um² in the LVS of the CI run. `layout/plot_layout.py` makes the picture from the GDS.
+`make layout` writes `build/gds/aardec_crpd.gds`. Each line slice is one NMOS row and one PMOS row
+4 um apart with Metal1 tracks between them, and the four slices are stacked with every other one
+mirrored, so that neighbours share a rail and the n-well. Dummy rows close the stack at both ends
+and the input inverters sit below it. The address, PDCR and PDCRB buses run vertically on Metal3
+left of the slices, 1 um apart, with no address beside its complement and PDCR away from PDCRB, and
+each ends at its last feed. CS runs on Metal2 over the switches. The core measures 16.25 um wide
+and 411.5 um² (S3). `layout/plot_layout.py` makes the picture from the GDS.
 
 ## Planted faults
 
@@ -122,20 +130,13 @@ latch input gates, and none of PDCR, PDCRB and CS runs beside another. The core 
 |---|---|---|---|
 | `tests/faults/dout_unlatched.patch` | aardec | DOUT taken straight from the sense amplifier | `read_bits` |
 | `tests/faults/layout_share_open.patch` | aardec_crpd | line 0's share switch left off the CS bus in the drawing alone | LVS |
-| `tests/faults/no_interlock.patch` | aardec_crpd | share switch gate on GP instead of the interlock output, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`; the fault raised it from 1.025 to 1.479 at tt |
-| `tests/faults/share_request_switch.patch` | aardec_crpd | share switch driven from the share request, in the drawing and the schematic | listed: the clean core already misses `energy_ratio`, and the fault raised it only from 1.025 to 1.060 at tt |
-| `tests/faults/no_interlock.patch`, second entry | aardec | the same interlock slip, seen through the model's parameter runs | listed: the clean core already misses `model_energy_ratio`; the fault raised the model's ratio from 0.989 to 1.424 at tt |
+| `tests/faults/gp_on_decode.patch` | aardec_crpd, aardec | both inputs of the PMOS pre-driver NAND on D, in the drawing and the schematic, so the new line's PMOS turns on during the share | `energy_ratio` in both configurations (1.185 to 1.194 at the five corners in aardec_crpd) |
+| `tests/faults/gp_on_decode.patch`, second entry | aardec | the same slip, seen through the model's parameter runs | `model_energy_ratio` |
 | `tests/faults/pdcr_late.patch` | aardec | the PDCR decision taken an access late, from the access being started | `logic_failures` |
 
-The rises in the last two rows come from `signoff sim signoff/aardec_crpd.toml predecoder --corner tt`
-on patched copies of the compact drawing, extracted, before the peer was given the core's wiring.
+The fault figures come from `signoff run signoff/aardec_crpd.toml --only faults -j 4`.
 
-The model's rise comes from `signoff sim signoff/aardec.toml model --corner tt` on a patched copy,
-with the compact drawing and the present peer.
-
-Open items, all listed in `signoff/pending`: the energy row and its stretch companion on random
-addresses, the own row on the model's ratio, the three energy faults of the drawn core, which
-cannot show a catch while the clean core misses the row, and the leakage stretch row.
+Open items, all listed in `signoff/pending`: the leakage stretch row.
 
 ## Running it
 
