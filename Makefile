@@ -17,7 +17,7 @@ RTL := rtl/aardec_gray.sv rtl/aardec_seq.sv
 COSIM_TOPS := aardec_march_tb aardec_read_tb
 COSIM := $(COSIM_TOPS:%=build/cosim/%.vvp)
 
-.PHONY: all cosim layout test check signoff pending march share-sweep predecoder-corners snm-fs-300 clean
+.PHONY: all cosim layout test check signoff pending march share-sweep predecoder-corners snm-fs-300 crd-study clean
 
 all: cosim layout benches/cell_states.spice
 
@@ -95,6 +95,10 @@ predecoder-corners:
 
 snm-fs-300:
 	$(SIGNOFF) sim $(CONFIG) snm --corner fs --samples 300 -j 2
+
+# Compare the recycling core candidates on the schematic with the budget wiring
+crd-study:
+	$(PYTHON) benches/crd_study.py --jobs 3 --output doc/runs/recycling_study.txt
 
 clean:
 	rm -rf build
