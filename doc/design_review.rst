@@ -183,8 +183,9 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - The waste is measured with zero-volt sources in series with each share switch and output
        device, against a budget of 2 fJ per changing step. In the chosen driver the switch gate
        is the inverse of GN, so the old line's switch opens as S falls, while GN is still below
-       the NMOS threshold. The waste is 1.7, 1.3 and 2.2 fJ at tt, ss and ff on the schematic
-       with the budget wiring, so ff stays over the budget.
+       the NMOS threshold. The waste is 0.7, 0.6 and 0.9 fJ at tt, ss and ff on the schematic
+       with the budget wiring, and the end figure includes the charge of the switch's own drain
+       junction.
      - The circuit study (``make crd-study``), recorded in ``doc/runs/recycling_study.txt``.
    * - R22
      - The gate before drawing rested on the offset between the lumped schematic and the

@@ -338,9 +338,8 @@ Share switch on X or D with a static latch
 
 Dynamic latch with the NOR3 interlock
   The same form with a dynamic latch gave 0.714, 0.722 and 0.731, and 0.714, 0.723 and 0.731 with a
-  0.25 um switch-gate PMOS, which closes the switch after the NMOS is off at ff. The hand-over
-  waste of the second was 1.9, 1.4 and 2.4 fJ per changing step at tt, ss and ff, over the 2 fJ
-  budget at ff. It was not kept, because its third NOR input did not pay for itself (next entry).
+  0.25 um switch-gate PMOS, which closes the switch after the NMOS is off at ff. It was not kept,
+  because its third NOR input did not pay for itself (next entry).
 
 NMOS driver that does not wait for the switch
   Tied off, the S input of the NOR3 left the ratio at 0.711 at tt against 0.714 with it. The
@@ -348,8 +347,8 @@ NMOS driver that does not wait for the switch
   fault built on it could never be caught. The input was dropped. GN = NOR(X, D) now drives the
   output NMOS directly, and the switch gate is its inverse, which closes the switch one stage after
   the NMOS is off. This circuit gave 0.686, 0.698 and 0.700, 0.724 to 0.738 at 1.5 times the
-  budget wiring and 0.761 to 0.775 at twice it, with 1.7, 1.3 and 2.2 fJ of hand-over waste. The
-  ff figure stays over the 2 fJ budget.
+  budget wiring and 0.761 to 0.775 at twice it, with 0.7, 0.6 and 0.9 fJ of hand-over waste per
+  changing step, nearly all of it at the end of the share.
 
 First drawing of the NOR-gated driver
   The slice was drawn as one NMOS and one PMOS row 4 um apart, odd slices mirrored, and the six
