@@ -35,11 +35,11 @@ xlr3 l3 vrows 0 aardec_pdl_load n=64
 * the line load.
 cg0p g0p 0 6.31f
 cg1p g1p 0 5.97f
-xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=8.48f cbar1=7.65f cdecode=3.05f
-cp0 p0 0 0.85f
-cp1 p1 0 0.85f
-cp2 p2 0 0.85f
-cp3 p3 0 0.85f
+xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=8.49f cbar1=7.65f cdecode=3.04f
+cp0 p0 0 0.95f
+cp1 p1 0 0.95f
+cp2 p2 0 0.95f
+cp3 p3 0 0.95f
 xlp0 p0 vrows 0 aardec_pdl_load n=64
 xlp1 p1 vrows 0 aardec_pdl_load n=64
 xlp2 p2 vrows 0 aardec_pdl_load n=64

@@ -281,7 +281,7 @@ def build_slice(layout):
     ]
     for x, y1, y2 in straps:
         draw.vwire("metal2", x, y1, y2)
-        if x not in (1.29, 1.86, 4.2):
+        if x not in (1.29, 1.86, 4.08, 4.2):
             draw.via1(x, y2)
 
     # Join the decoder's NMOS output to D in its own row, away from the PDCR feed over the channel
@@ -293,19 +293,29 @@ def build_slice(layout):
     draw.via1(1.86, L2)
 
     # Draw the Metal1 tracks in the channel
-    # GN runs under the X track to the output NMOS and joins the switch-gate inverter on L4.
     gn_x = DRIVER_X - 0.36
+    s_x = n["MSN"].gate_x() - 0.355
     tracks = [
         ("D", L5, 1.29, n["MNP2"].gate_x()), ("X", L2, 1.86, n["MNP1"].gate_x()),
-        ("GN", L4, 2.37, n["MNS"].gate_x()), ("GN", L1, 2.94, gn_x), ("GN", L2, gn_x, n["MNL"].gate_x()),
-        ("S", L3, 4.08, n["MSN"].gate_x()), ("GP", L4, 4.71, mpl.pad_x(1)),
+        ("GN", L4, 2.37, n["MNS"].gate_x()), ("GN", L2, gn_x, n["MNL"].gate_x()),
+        ("S", L3, s_x, n["MSN"].gate_x()), ("GP", L4, 4.71, mpl.pad_x(1)),
     ]
     for _, y, x1, x2 in tracks:
         draw.hwire("metal1", x1, x2, y, 0.16, end=0.13)
 
-    # Raise GN and GP to their tracks on Metal1
-    draw.vwire("metal1", 2.94, N_PAD, L1, 0.16, end=0.08)
-    draw.vwire("metal1", gn_x, L1, L2, 0.16, end=0.08)
+    # Run GN and S to the output NMOS and the switch on Metal3
+    # On Metal1 they ran beside X and GP over 2 um, and their coupling was a third of each net.
+    draw.via(2, 2.94, L1)
+    s_y = L3 + 0.2
+    draw.box("metal3", 2.795, L1 - 0.1, gn_x + 0.105, L1 + 0.1)
+    draw.box("metal3", gn_x - 0.105, L1 - 0.1, gn_x + 0.105, L2 + 0.145)
+    draw.via12(gn_x, L2)
+    draw.via(2, 4.2, s_y)
+    draw.box("metal3", 4.055, s_y - 0.1, s_x + 0.105, s_y + 0.1)
+    draw.box("metal3", s_x - 0.105, L3 - 0.145, s_x + 0.105, s_y + 0.1)
+    draw.via12(s_x, L3)
+
+    # Raise GP to its contact
     draw.vwire("metal1", mpl.pad_x(1), L4, L5, 0.16, end=0.08)
 
     # Join the output inverter and the switch on the line
