@@ -219,7 +219,9 @@ the shared level near VDD/2).
 
 PDCR rises 2.5 ns before the address moves, so each latch is closed when its decoded input changes.
 The share lasts 7.5 ns, and the lines then have 2.5 ns to reach their rails before WLE rises. Only a
-line whose latched value differs from its new decoded value floats and shares. WLE reaches the rows
+line whose latched value differs from its new decoded value floats and shares. Its share switch is
+closed while the line is high or changing, so between accesses CS sits at the selected line's
+level less an NMOS threshold. WLE reaches the rows
 through pair 3, so every NAND4 output stays high while two pair 0 lines sit at mid-level, which
 avoids wordline glitches and crowbar current in the row decoders.
 
@@ -232,6 +234,12 @@ The following rules apply when you drive the slice from your own logic:
 - PDCR must rise only ahead of an access that changes pair 0. A wrong decision costs energy and
   never a bit. With PDCR low the latches stay transparent, and the changed lines are driven rail
   to rail.
+- PDCR must stay high for at most 200 ns at a time. The latch node of each line driver holds
+  its value dynamically while PDCR is high. At ff and 105 C a high node falls by 208 mV and a low
+  node rises by 223 mV in 200 ns, and after 1 us both are past mid-rail, where the PMOS and NMOS
+  of a line driver conduct at once (``signoff sim signoff/aardec.toml droop --corner ff,tt --schematic``,
+  without wiring on the node). The sequencer holds PDCR high for 10 ns, and for 15 ns on the
+  first access after reset, when neither node has moved towards the other rail.
 - DOUT is latched in phase 3 and is held by the output latch alone until the next sense. The bit
   checks of the testbenches strobe it at the end of phase 2 of the following access.
 

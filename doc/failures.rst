@@ -358,16 +358,26 @@ First drawing of the NOR-gated driver
   extraction). The buses carried 8.1 to 10.1 fF each, of which 2.7 to 3.4 fF was coupling to each
   neighbour. The buses were spaced 1 um apart and each now ends at its last feed, which gave
   0.778, 0.791 and 0.789 at tt, ss and ff. D was then joined to the decoder in the NMOS row, away
-  from the PDCR feed over the channel, and the core now gives 0.773 to 0.786 (the README's
-  figures).
+  from the PDCR feed over the channel, which gave 0.773 to 0.786 at the five corners
+  (``doc/runs/recycling_layout.txt``).
+
+Energy row missed at a cold crossing
+  With that drawing the ratio was 0.808 at the crossing of slow process, 1.08 V, -40 C and
+  best-case passives (`signoff sim CROSSINGS predecoder --corner x_ss_bcs_cold --at temp=-40`, see
+  ``doc/runs/crossings.txt``), against 0.786 at ss. The lighter line loads there shrink the line
+  energy that the share saves, while the control energy stays. The largest couplings of the slice
+  were X to GN (0.99 fF) and S to GP (0.76 fF), Metal1 tracks on neighbouring channel levels that
+  swing in opposite directions, so GN and S now run to the output NMOS and the switch on Metal3.
+  The slice nets dropped by 0.3 to 0.5 fF each, and the five corners now give 0.758 to 0.770.
 
 Wiring budgets missed on the drawn core
-  The energy row is met, but the drawing meets its per-net budgets only on L and NN1
-  (``doc/runs/recycling_layout.txt``). The slice nets carry 1.9 to 3.1 fF against 1.2 and 1.5 fF,
-  mostly coupling between the Metal1 tracks of the channel (X to GN 1.0 fF, X to D 0.7 fF). The
-  routes carry 5.8 to 8.5 fF against 2.5 fF, because each bus runs about 21 um from the input
-  stage under the stack, and the peer pays for the G0, G1, G0B and G1B routes as well. They are
-  left as they are, since the ratio has 0.014 of margin at ss.
+  The energy row is met, but the drawing meets its per-net budgets only on L, NN1 and NP1
+  (``doc/runs/recycling_layout.txt``). The slice nets carry 1.6 to 3.1 fF against 1.2 and 1.5 fF,
+  much of it coupling between neighbouring tracks and gate columns (X to D 0.7 fF). The routes
+  carry 5.8 to 8.5 fF against 2.5 fF, because each bus runs about 21 um from the input stage
+  under the stack and feeds every slice on Metal1 from the left, and the peer pays for the G0,
+  G1, G0B and G1B routes as well. They are left as they are, since the ratio now has 0.030 of
+  margin at ss.
 
 
 Energy model

@@ -43,7 +43,7 @@ Records in `doc/runs/` name their own commands.
 |---|---|---|---|---|---|---|
 | pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, CI | met |
 | pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, CI | met |
-| energy_ratio | at most 0.80 | all five | 0.773 tt, 0.786 ss, 0.785 ff, 0.778 sf, 0.784 fs | extracted core | predecoder, S1 and S2 | met |
+| energy_ratio | at most 0.80 | all five | 0.758 tt, 0.770 ss, 0.770 ff, 0.764 sf, 0.769 fs | extracted core | predecoder, S1 and S2 | met |
 | share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.530 to 0.562 VDD over 60 samples | extracted core | predecoder with mismatch, S2 | met |
 | bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
@@ -66,9 +66,9 @@ output latch or a write on a read shows as bit errors. DOUT stays at least 539 m
 every strobe. The sequencer raises PDCR only ahead of an access whose address changes pair 0, so
 the march sees 48 PDCR pulses.
 
-The energy row is met on the extracted core at every corner, with 0.014 to spare at ss. At tt
-the recycling predecoder takes 131.3 fJ per step (74.0 fJ on the line supply, 40.8 fJ of control
-and 16.5 fJ for PDCR and its complement) against the peer's 169.8 fJ with the same wiring on its own
+The energy row is met on the extracted core at every corner, with 0.030 to spare at ss. At tt
+the recycling predecoder takes 128.7 fJ per step (73.9 fJ on the line supply, 38.3 fJ of control
+and 16.4 fJ for PDCR and its complement) against the peer's 169.9 fJ with the same wiring on its own
 nets (S1). Each line driver holds its decoded value on a dynamic latch node while PDCR is high, and
 its share switch gate is the inverse of its NMOS pre-driver, NOR(X, D), so only the new line's
 switch closes and only five nets rise per changing step. The circuit was chosen by a study of six
@@ -79,7 +79,7 @@ The runs named S1 to S3 were made at the commit that carries these figures, from
 
 | run | command |
 |---|---|
-| S1 | `signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 5` |
+| S1 | `signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 3` |
 | S2 | `signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 4` |
 | S3 | `signoff run signoff/aardec_crpd.toml --only drc,lvs` |
 
