@@ -328,8 +328,26 @@ stability or start-up figure applies.
 Results
 -------
 
-Every figure in this section comes from the CI run of 2026-12-23 (``bash .ci/run`` in a clean clone
-at commit 25fde02), unless a table names another run. CI runs two configurations of the sign-off.
+Every figure in this section comes from one of the runs below, made from the project's root at
+the commit that carries this datasheet, unless a table names another run. CI repeats them in its
+whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command
+   * - S1
+     - ``signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 3``
+   * - S2
+     - ``signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 3``
+   * - S3
+     - ``signoff run signoff/aardec_crpd.toml --only drc,lvs``
+   * - S4
+     - ``signoff sim signoff/aardec.toml march read leakage --corner tt,ss,ff,sf,fs -j 5``
+
+CI runs two configurations of the sign-off.
 ``signoff/aardec.toml`` simulates the whole slice and the predecoder benches with ``aardec_crpd``
 extracted from its layout and every other block from its schematic, which carries junction areas
 and estimated wire loads. The sign-off's own table labels these rows "on the schematic" for that
@@ -424,8 +442,8 @@ Predecoder energy
 supplies) over that of the conventional peer (``aardec_pd``) on the same four line loads. The peer's
 nets carry the capacitance of the matching extracted nets of the core. The predecoder bench runs 9
 consecutive Gray steps, of which 7 change pair 0. ``energy_ratio_random`` is a stretch row, on 16
-steps of seeded random binary codes of the low pair (predecoder_random bench). Both come from the extracted core, and both are
-above their limits at every corner.
+steps of seeded random binary codes of the low pair (predecoder_random bench). Both come from the
+extracted core, and both are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -438,19 +456,22 @@ above their limits at every corner.
      - sf
      - fs
    * - energy_ratio (at most 0.80)
-     - 0.987
-     - 1.025
-     - 0.994
-     - 1.004
-     - 0.998
+     - 0.758
+     - 0.770
+     - 0.770
+     - 0.764
+     - 0.769
    * - energy_ratio_random (stretch, at most 0.85)
-     - 0.990
-     - 1.028
-     - 0.997
-     - 1.007
-     - 1.000
+     - 0.755
+     - 0.768
+     - 0.767
+     - 0.762
+     - 0.767
 
-The energy per Gray step at tt splits as follows (predecoder bench, extracted core).
+``energy_ratio`` comes from S1 and S2, which agree, and ``energy_ratio_random`` from S2. Under
+the 12 mismatch samples of S2 at each corner the ratio stays between 0.754 and 0.777.
+
+The energy per Gray step at tt splits as follows (predecoder bench, extracted core, S1).
 
 .. list-table::
    :header-rows: 1
@@ -459,13 +480,13 @@ The energy per Gray step at tt splits as follows (predecoder bench, extracted co
    * - Supply
      - Energy per step (fJ)
    * - Recycling predecoder, line drivers
-     - 73.4
+     - 73.9
    * - Recycling predecoder, control
-     - 77.2
+     - 38.3
    * - Recycling predecoder, PDCR driver
-     - 16.0
+     - 16.4
    * - Conventional peer
-     - 168.8
+     - 169.9
 
 Shared level
 ~~~~~~~~~~~~
@@ -483,9 +504,9 @@ Shared level
    * - share_level
      - 0.40 to 0.60 VDD, 12 samples
      - tt, ss, ff, sf, fs
-     - 0.524 to 0.575 VDD over 60 samples
+     - 0.531 to 0.563 VDD over 60 samples
      - extracted core
-     - predecoder
+     - predecoder, S2
 
 The level is read on each changing line at the fall of PDCR. The lines are chosen from the address
 trace and never from their voltage.
@@ -529,9 +550,8 @@ consecutive trace of 16 steps and a seeded random trace of 13 steps that no para
 ``model_error`` is the larger relative error of the energy per step, of the whole predecoder and of
 pair 0 alone, over both traces.
 
-The figures below come from ``signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs``, run for
-this datasheet, and the CI run printed the same values. The long traces have 100,000 steps: consecutive Gray addresses, seeded random
-addresses and one repeated address. The ratios compare the recycling pair 0 with the conventional
+The figures below come from the model bench in S2. The long traces have 100,000 steps:
+consecutive Gray addresses, seeded random addresses and one repeated address. The ratios compare the recycling pair 0 with the conventional
 peer on the same trace. On the repeated trace neither side switches, so that ratio compares leakage
 alone.
 
@@ -547,40 +567,40 @@ alone.
      - Ratio, random
      - Ratio, repeated
    * - tt
-     - 418.5
-     - 688.4
-     - 208.0
-     - 0.989
-     - 0.985
-     - 1.339
+     - 381.8
+     - 652.3
+     - 208.1
+     - 0.764
+     - 0.768
+     - 3.264
    * - ss
-     - 344.2
-     - 563.1
-     - 168.3
-     - 1.027
-     - 1.024
-     - 0.869
+     - 311.0
+     - 530.3
+     - 168.4
+     - 0.776
+     - 0.780
+     - 6.424
    * - ff
-     - 521.1
-     - 849.0
-     - 263.8
-     - 0.998
-     - 0.992
-     - 1.334
+     - 476.8
+     - 805.6
+     - 264.4
+     - 0.778
+     - 0.780
+     - 1.552
    * - sf
-     - 336.1
-     - 551.5
-     - 165.7
-     - 1.007
-     - 1.004
-     - 0.957
+     - 305.2
+     - 521.0
+     - 165.8
+     - 0.770
+     - 0.773
+     - 5.200
    * - fs
-     - 339.3
-     - 556.5
-     - 168.6
-     - 0.999
-     - 0.994
-     - 1.876
+     - 310.0
+     - 527.8
+     - 169.1
+     - 0.776
+     - 0.780
+     - 3.963
 
 .. list-table:: Shared level and model error (model)
    :header-rows: 1
@@ -591,35 +611,36 @@ alone.
      - Shared level sigma (VDD)
      - Model error, limit 10 % (%)
    * - tt
-     - 0.526
-     - 0.0013
-     - 0.15
+     - 0.530
+     - 0.0012
+     - 0.81
    * - ss
-     - 0.562
-     - 0.0113
-     - 0.16
+     - 0.551
+     - 0.0092
+     - 0.72
    * - ff
-     - 0.526
+     - 0.532
      - 0.0010
-     - 0.08
+     - 0.82
    * - sf
-     - 0.539
-     - 0.0075
-     - 0.16
+     - 0.537
+     - 0.0059
+     - 0.74
    * - fs
-     - 0.526
-     - 0.0018
-     - 0.15
+     - 0.531
+     - 0.0015
+     - 0.85
 
 The shared level is that of the line farther from VDD/2 at the end of the share run. A complete
-share between the two line capacitances would end at 0.516 to 0.518 VDD. The sigma comes from the
+share between the two line capacitances would end at 0.516 to 0.519 VDD. The sigma comes from the
 threshold mismatch of the two share switches and of the load gates. At ss the model's level plus
-1.6 sigma, the expected highest of 12 samples, gives 0.580 VDD against 0.575 VDD from the
-predecoder bench's samples.
+1.6 sigma, the expected highest of 12 samples, gives 0.566 VDD against 0.563 VDD from the
+predecoder bench's samples. On the repeated trace the recycling pair 0 leaks more than its peer,
+because the selected line's closed switch holds CS near its level and feeds the three idle
+switches.
 
 The model's consecutive ratio is held by the own row ``model_energy_ratio`` (at most 0.80), so that a
-slip in the drawn core also shows in the model. It misses, as the transistor row does, and stands in
-the pending list.
+slip in the drawn core also shows in the model. It is met at every corner.
 
 Access logic
 ~~~~~~~~~~~~
@@ -679,41 +700,29 @@ macro is given. Area is reported and not bound by the specification.
      - Figure
      - Source
    * - ``aardec_crpd`` size
-     - 18.05 x 33.14 um, 598.1 um²
-     - LVS of the drawn core, CI
+     - 16.25 x 25.33 um, 411.5 um²
+     - LVS of the drawn core, S3
    * - DRC
      - clean
-     - drawn core, CI
+     - drawn core, S3
    * - LVS
      - matched
-     - drawn core, CI
+     - drawn core, S3
 
 .. figure:: aardec_crpd_layout.png
    :width: 40%
 
-   The drawn recycling predecoder (wells, active, poly and Metal1 to Metal5), drawn by
+   The drawn recycling predecoder (wells, active, poly and Metal1 to Metal3), drawn by
    ``layout/plot_layout.py`` from the layout that ``make layout`` writes. One line slice is placed
-   four times in a column, with dummy rows at both ends and the input inverters below.
+   four times in a column, every other one mirrored, with dummy rows at both ends, the input
+   inverters below and the address, PDCR and PDCRB buses on the left.
 
 Unmet and open rows
 -------------------
 
-``energy_ratio`` is unmet at every corner after three recorded attempts, and it stands in the
-sign-off's pending list with its best figures (0.987 tt, 1.025 ss, 0.994 ff, 1.004 sf, 0.998 fs
-against at most 0.80). The schematic core with no wiring gives 0.694 to 0.712 at the five corners
-(``signoff sim signoff/aardec.toml predecoder --corner tt,ss,ff,sf,fs --schematic``). In the drawn
-core the line supply takes the same 73 fJ per step as on the schematic, but the wiring of the four
-drawn line slices raises the control and PDCR energy by about 50 fJ per step, where the limit leaves
-about 17 fJ. Closing the row needs a line slice folded around its latch or fewer toggling nets per
-slice. The attempts are recorded in *Design failures*, sections "Recycling driver, back-annotated"
-and "Layout".
-
-Two stretch rows are missed. ``energy_ratio_random`` misses for the same wiring as ``energy_ratio``
-(lowest 0.990 at tt). ``slice_leakage`` is 4046 nW against 200 nW, mostly in the 256 cells, because
-sg13_lv, the PDK's low-voltage core MOS, comes with one threshold only.
-
-``model_energy_ratio``, the own row on the model's ratio, misses for the same reason (0.989 to
-1.027 against at most 0.80).
+Every binding row is met. One stretch row is missed. ``slice_leakage`` is 4046 nW against
+200 nW, mostly in the 256 cells, because sg13_lv, the PDK's low-voltage core MOS, comes with one
+threshold only.
 
 Plots
 -----

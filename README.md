@@ -34,9 +34,9 @@ predecoder benches with the recycling core `aardec_crpd` as extracted from its d
 other block as schematic (hand-written SPICE with junction areas and estimated wire loads). The
 sign-off's own table labels these rows "on the schematic" for that reason. `signoff/aardec_crpd.toml`
 checks the drawn core alone: DRC, LVS and the energy row on the extracted netlist. Every run uses
-ngspice with the kit's models, one thread per run. "CI" in the run column is the CI run of
-2026-12-23 at commit 25fde02, `bash .ci/run` in a clean clone, in which both configurations ended
-in SIGNOFF OPEN.
+ngspice with the kit's models, one thread per run. S1 to S4 in the run column are the runs listed
+below the table, made at the commit that carries these figures. "CI" is the CI run of 2026-12-23 at
+commit 25fde02 (`bash .ci/run` in a clean clone), for the blocks that have not changed since.
 Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
@@ -44,18 +44,18 @@ Records in `doc/runs/` name their own commands.
 | pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, CI | met |
 | pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, CI | met |
 | energy_ratio | at most 0.80 | all five | 0.758 tt, 0.770 ss, 0.770 ff, 0.764 sf, 0.769 fs | extracted core | predecoder, S1 and S2 | met |
-| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.530 to 0.562 VDD over 60 samples | extracted core | predecoder with mismatch, S2 | met |
+| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.531 to 0.563 VDD over 60 samples | extracted core | predecoder with mismatch, S2 | met |
 | bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
 | slice_power | at most 450 uW | tt | 234 uW | extracted core in the slice | march, CI | met |
-| model_error | at most 10 % | all five | 0.810 tt, 0.693 ss, 0.851 ff, 0.780 sf, 0.818 fs | model against the extracted core with the other predecoders schematic | model, S2 | met |
+| model_error | at most 10 % | all five | 0.806 tt, 0.717 ss, 0.823 ff, 0.743 sf, 0.853 fs | model against the extracted core with the other predecoders schematic | model, S2 | met |
 | logic_failures | 0 | one run | 0 of 103,811 checks and 3,975 reset samples | RTL in Icarus | logic, CI | met |
 | flow_violations | 0 | slow and fast | 0 | routed logic on sg13g2_stdcell | flow, CI | met |
 | flow_setup_slack | at least 0 ns | slow and fast, 5 % derate | 0.626 ns slow, 1.073 ns fast | routed logic | flow, CI | met |
 | flow_hold_slack | at least 0 ns | slow and fast, 5 % derate | 0.111 ns slow, 0.120 ns fast | routed logic | flow, CI | met |
-| model_energy_ratio (own row) | at most 0.80 | all five | 0.779 tt, 0.792 ss, 0.792 ff, 0.784 sf, 0.790 fs | model from block runs of the extracted core | model, S2 | met |
+| model_energy_ratio (own row) | at most 0.80 | all five | 0.764 tt, 0.776 ss, 0.778 ff, 0.770 sf, 0.776 fs | model from block runs of the extracted core | model, S2 | met |
 | read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, CI | met |
-| energy_ratio_random (stretch) | at most 0.85 | all five | 0.770 tt, 0.784 ss, 0.782 ff, 0.776 sf, 0.781 fs | extracted core | predecoder_random, S2 | met |
+| energy_ratio_random (stretch) | at most 0.85 | all five | 0.755 tt, 0.768 ss, 0.767 ff, 0.762 sf, 0.767 fs | extracted core | predecoder_random, S2 | met |
 | slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4046 nW | schematic slice | leakage, CI | missed |
 | DRC, LVS of aardec_crpd | zero errors, match | | clean, matched, 411.5 um² | drawn core | S3 | met |
 
@@ -68,20 +68,21 @@ the march sees 48 PDCR pulses.
 
 The energy row is met on the extracted core at every corner, with 0.030 to spare at ss. At tt
 the recycling predecoder takes 128.7 fJ per step (73.9 fJ on the line supply, 38.3 fJ of control
-and 16.4 fJ for PDCR and its complement) against the peer's 169.9 fJ with the same wiring on its own
+and 16.4 fJ in the PDCR driver) against the peer's 169.9 fJ with the same wiring on its own
 nets (S1). Each line driver holds its decoded value on a dynamic latch node while PDCR is high, and
 its share switch gate is the inverse of its NMOS pre-driver, NOR(X, D), so only the new line's
 switch closes and only five nets rise per changing step. The circuit was chosen by a study of six
 candidates on the schematic with budget wiring (`make crd-study`, `doc/runs/recycling_study.txt`),
 and its drawing, attempts and net table are in `doc/failures.rst` and `doc/runs/recycling_layout.txt`.
 
-The runs named S1 to S3 were made at the commit that carries these figures, from the project's root:
+The runs named S1 to S4 were made at the commit that carries these figures, from the project's root:
 
 | run | command |
 |---|---|
 | S1 | `signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 3` |
-| S2 | `signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 4` |
+| S2 | `signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 3` |
 | S3 | `signoff run signoff/aardec_crpd.toml --only drc,lvs` |
+| S4 | `signoff sim signoff/aardec.toml march read leakage --corner tt,ss,ff,sf,fs -j 5` |
 
 The slice leakage at ff and 105 C is 20 times the stretch row. The cells are built from sg13_lv,
 the kit's low-voltage core MOS, which comes with one threshold only.
@@ -96,9 +97,9 @@ C_L VDD (VDD - V_new) plus the control and PDCR energy, a change of an upper pai
 driver's, and every access adds the WLE pulse on a pair 3 line and the leakage over 20 ns. The bench
 (`model/model_bench.py`) compares the model with the whole predecoder on transistors on a consecutive
 and a random trace that no parameter run used, and prices consecutive, random and repeated traces
-of 100,000 steps. At tt the whole predecoder takes 384.2 fJ per step on consecutive addresses,
-654.7 fJ on random ones and 208.1 fJ on a repeated one (model, S2). The model prices the recycling
-pair 0 at 0.779 of its peer at tt, 0.006 to 0.008 above the transistor energy_ratio at every corner.
+of 100,000 steps. At tt the whole predecoder takes 381.8 fJ per step on consecutive addresses,
+652.3 fJ on random ones and 208.1 fJ on a repeated one (model, S2). The model prices the recycling
+pair 0 at 0.764 of its peer at tt, 0.006 to 0.008 above the transistor energy_ratio at every corner.
 
 `rtl/aardec_logic.sv` wires the Gray address register and the four-phase sequencer. Its testbench
 (`tb/aardec_logic_tb.sv`) checks every half phase against a reference model of the access table
@@ -166,7 +167,10 @@ logic testbenches and `make flow` the OpenROAD flow on their own.
 
 Longer records are make targets outside CI, and their results are kept in `doc/runs/`:
 `make share-sweep` (share switch sizing at ss and sf), `make predecoder-corners` (energy split at the
-five corners) and `make snm-fs-300` (300 mismatch samples of the read SNM at fs).
+five corners), `make snm-fs-300` (300 mismatch samples of the read SNM at fs) and `make crd-study`
+(the recycling driver candidates on the schematic with budget wiring, about 6 minutes).
+`benches/net_table.py` prints the extracted capacitance of every toggling net of the core against
+its budget (`doc/runs/recycling_layout.txt`).
 
 ## Run times
 
