@@ -131,7 +131,7 @@ and 411.5 um² (S3). `layout/plot_layout.py` makes the picture from the GDS.
 |---|---|---|---|
 | `tests/faults/dout_unlatched.patch` | aardec | DOUT taken straight from the sense amplifier | `read_bits` |
 | `tests/faults/layout_share_open.patch` | aardec_crpd | line 0's share switch left off the CS bus in the drawing alone | LVS |
-| `tests/faults/gp_on_decode.patch` | aardec_crpd, aardec | both inputs of the PMOS pre-driver NAND on D, in the drawing and the schematic, so the new line's PMOS turns on during the share | `energy_ratio` in both configurations (1.185 to 1.194 at the five corners in aardec_crpd) |
+| `tests/faults/gp_on_decode.patch` | aardec_crpd, aardec | both inputs of the PMOS pre-driver NAND on D, in the drawing and the schematic, so the new line's PMOS turns on during the share | `energy_ratio` in both configurations (1.162 to 1.178 at the five corners in aardec_crpd) |
 | `tests/faults/gp_on_decode.patch`, second entry | aardec | the same slip, seen through the model's parameter runs | `model_energy_ratio` |
 | `tests/faults/pdcr_late.patch` | aardec | the PDCR decision taken an access late, from the access being started | `logic_failures` |
 
