@@ -346,6 +346,10 @@ whole sign-off.
      - ``signoff run signoff/aardec_crpd.toml --only drc,lvs``
    * - S4
      - ``signoff sim signoff/aardec.toml march read leakage --corner tt,ss,ff,sf,fs -j 5``
+   * - S5
+     - ``signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs -j 3``, after
+       ``python3 model/model_bench.py --write-decks`` had copied the harness's new peer wiring
+       into the model's decks (S2's model figures predate that and are not used)
 
 CI runs two configurations of the sign-off.
 ``signoff/aardec.toml`` simulates the whole slice and the predecoder benches with ``aardec_crpd``
@@ -550,7 +554,7 @@ consecutive trace of 16 steps and a seeded random trace of 13 steps that no para
 ``model_error`` is the larger relative error of the energy per step, of the whole predecoder and of
 pair 0 alone, over both traces.
 
-The figures below come from the model bench in S2. The long traces have 100,000 steps:
+The figures below come from the model bench in S5. The long traces have 100,000 steps:
 consecutive Gray addresses, seeded random addresses and one repeated address. The ratios compare the recycling pair 0 with the conventional
 peer on the same trace. On the repeated trace neither side switches, so that ratio compares leakage
 alone.
@@ -568,39 +572,39 @@ alone.
      - Ratio, repeated
    * - tt
      - 381.8
-     - 652.3
+     - 652.5
      - 208.1
-     - 0.764
-     - 0.768
-     - 3.264
+     - 0.759
+     - 0.761
+     - 3.262
    * - ss
      - 311.0
-     - 530.3
+     - 530.4
      - 168.4
-     - 0.776
-     - 0.780
-     - 6.424
+     - 0.772
+     - 0.773
+     - 6.412
    * - ff
      - 476.8
-     - 805.6
+     - 805.8
      - 264.4
-     - 0.778
-     - 0.780
+     - 0.772
+     - 0.773
      - 1.552
    * - sf
      - 305.2
-     - 521.0
+     - 521.2
      - 165.8
-     - 0.770
-     - 0.773
-     - 5.200
+     - 0.765
+     - 0.767
+     - 5.195
    * - fs
      - 310.0
-     - 527.8
+     - 528.0
      - 169.1
-     - 0.776
-     - 0.780
-     - 3.963
+     - 0.771
+     - 0.774
+     - 3.962
 
 .. list-table:: Shared level and model error (model)
    :header-rows: 1

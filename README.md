@@ -34,7 +34,7 @@ predecoder benches with the recycling core `aardec_crpd` as extracted from its d
 other block as schematic (hand-written SPICE with junction areas and estimated wire loads). The
 sign-off's own table labels these rows "on the schematic" for that reason. `signoff/aardec_crpd.toml`
 checks the drawn core alone: DRC, LVS and the energy row on the extracted netlist. Every run uses
-ngspice with the kit's models, one thread per run. S1 to S4 in the run column are the runs listed
+ngspice with the kit's models, one thread per run. S1 to S5 in the run column are the runs listed
 below the table, made at the commit that carries these figures. "CI" is the CI run of 2026-12-23 at
 commit 25fde02 (`bash .ci/run` in a clean clone), for the blocks that have not changed since.
 Records in `doc/runs/` name their own commands.
@@ -48,12 +48,12 @@ Records in `doc/runs/` name their own commands.
 | bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
 | slice_power | at most 450 uW | tt | 234 uW | extracted core in the slice | march, CI | met |
-| model_error | at most 10 % | all five | 0.806 tt, 0.717 ss, 0.823 ff, 0.743 sf, 0.853 fs | model against the extracted core with the other predecoders schematic | model, S2 | met |
+| model_error | at most 10 % | all five | 0.806 tt, 0.717 ss, 0.823 ff, 0.743 sf, 0.853 fs | model against the extracted core with the other predecoders schematic | model, S5 | met |
 | logic_failures | 0 | one run | 0 of 103,811 checks and 3,975 reset samples | RTL in Icarus | logic, CI | met |
 | flow_violations | 0 | slow and fast | 0 | routed logic on sg13g2_stdcell | flow, CI | met |
 | flow_setup_slack | at least 0 ns | slow and fast, 5 % derate | 0.626 ns slow, 1.073 ns fast | routed logic | flow, CI | met |
 | flow_hold_slack | at least 0 ns | slow and fast, 5 % derate | 0.111 ns slow, 0.120 ns fast | routed logic | flow, CI | met |
-| model_energy_ratio (own row) | at most 0.80 | all five | 0.764 tt, 0.776 ss, 0.778 ff, 0.770 sf, 0.776 fs | model from block runs of the extracted core | model, S2 | met |
+| model_energy_ratio (own row) | at most 0.80 | all five | 0.759 tt, 0.772 ss, 0.772 ff, 0.765 sf, 0.771 fs | model from block runs of the extracted core | model, S5 | met |
 | read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, CI | met |
 | energy_ratio_random (stretch) | at most 0.85 | all five | 0.755 tt, 0.768 ss, 0.767 ff, 0.762 sf, 0.767 fs | extracted core | predecoder_random, S2 | met |
 | slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4046 nW | schematic slice | leakage, CI | missed |
@@ -75,7 +75,9 @@ switch closes and only five nets rise per changing step. The circuit was chosen 
 candidates on the schematic with budget wiring (`make crd-study`, `doc/runs/recycling_study.txt`),
 and its drawing, attempts and net table are in `doc/failures.rst` and `doc/runs/recycling_layout.txt`.
 
-The runs named S1 to S4 were made at the commit that carries these figures, from the project's root:
+The runs named S1 to S5 were made at the commit that carries these figures, from the project's root.
+S2 also ran the model bench, but with a peer deck that still held the previous drawing's wiring, so
+the model's figures come from S5, run after `python3 model/model_bench.py --write-decks`.
 
 | run | command |
 |---|---|
@@ -83,6 +85,7 @@ The runs named S1 to S4 were made at the commit that carries these figures, from
 | S2 | `signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 3` |
 | S3 | `signoff run signoff/aardec_crpd.toml --only drc,lvs` |
 | S4 | `signoff sim signoff/aardec.toml march read leakage --corner tt,ss,ff,sf,fs -j 5` |
+| S5 | `signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs -j 3` |
 
 The slice leakage at ff and 105 C is 20 times the stretch row. The cells are built from sg13_lv,
 the kit's low-voltage core MOS, which comes with one threshold only.
@@ -98,8 +101,8 @@ driver's, and every access adds the WLE pulse on a pair 3 line and the leakage o
 (`model/model_bench.py`) compares the model with the whole predecoder on transistors on a consecutive
 and a random trace that no parameter run used, and prices consecutive, random and repeated traces
 of 100,000 steps. At tt the whole predecoder takes 381.8 fJ per step on consecutive addresses,
-652.3 fJ on random ones and 208.1 fJ on a repeated one (model, S2). The model prices the recycling
-pair 0 at 0.764 of its peer at tt, 0.006 to 0.008 above the transistor energy_ratio at every corner.
+652.5 fJ on random ones and 208.1 fJ on a repeated one (model, S5). The model prices the recycling
+pair 0 at 0.759 of its peer at tt, 0.001 to 0.002 above the transistor energy_ratio at every corner.
 
 `rtl/aardec_logic.sv` wires the Gray address register and the four-phase sequencer. Its testbench
 (`tb/aardec_logic_tb.sv`) checks every half phase against a reference model of the access table
