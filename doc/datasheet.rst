@@ -379,25 +379,25 @@ Function
      - tt
      - 0 of 512 bits
      - extracted core in the slice
-     - march
+     - march, S4
    * - pattern
      - 0 bit errors
      - tt, ss, ff, sf, fs
      - 0 of 512 bits at each corner
      - extracted core in the slice
-     - march
+     - march, S4
    * - read_bits
      - 0 bit errors
      - tt
      - 0 of 32 bits
      - extracted core in the slice
-     - read
+     - read, S4
    * - DOUT margin (reported)
      - none
      - tt, ss, ff, sf, fs
      - at least 539 mV from VDD/2 at every strobe
      - extracted core in the slice
-     - march
+     - march, S4
 
 The march writes and reads a checkerboard and its inverse along a Gray-coded consecutive address
 march over the 16 rows, with the access logic in co-simulation. During reads DIN carries the
@@ -421,19 +421,19 @@ Read path
      - ss at -40 C
      - 980 mV
      - extracted core in the slice
-     - read
+     - read, S4
    * - bl_diff
      - at least 100 mV
      - ss at 105 C
      - 943 mV
      - extracted core in the slice
-     - read
+     - read, S4
    * - read_snm
      - mean minus 3 sigma at least 80 mV, 30 samples
      - tt, ss, ff, sf, fs
      - 154 mV at fs, the worst corner
      - schematic cell
-     - snm
+     - snm, CI at 25fde02
 
 The bitline differential is taken at the rise of SAE on the farthest row, with the other 240 rows
 set against the read. The read SNM is the largest square of the DC butterfly of ``aardec_cell``
@@ -531,15 +531,15 @@ Power
    * - slice_power
      - at most 450 uW
      - tt, 16 consecutive reads at 50 MHz
-     - 233.9 uW
+     - 231.5 uW
      - extracted core in the slice
-     - march
+     - march, S4
    * - slice_leakage (stretch)
      - at most 200 nW
      - ff at 105 C
-     - 4046 nW
-     - schematic slice
-     - leakage
+     - 4061 nW
+     - extracted core in the slice
+     - leakage, S4
 
 Energy model
 ~~~~~~~~~~~~
@@ -724,24 +724,23 @@ macro is given. Area is reported and not bound by the specification.
 Unmet and open rows
 -------------------
 
-Every binding row is met. One stretch row is missed. ``slice_leakage`` is 4046 nW against
+Every binding row is met. One stretch row is missed. ``slice_leakage`` is 4061 nW against
 200 nW, mostly in the 256 cells, because sg13_lv, the PDK's low-voltage core MOS, comes with one
 threshold only.
 
 Plots
 -----
 
-The plots below come from runs made for this datasheet, at tt except the model's, and are
-drawn by ``doc/plots.py`` from the run folders::
+The plots are drawn by ``doc/plots.py`` from run folders. The shared level comes from P1, a run
+of the predecoder bench at tt with the 12 mismatch samples of its row
+(``signoff sim signoff/aardec.toml predecoder --corner tt --samples 12 -j 2``), the march from the
+tt corner of S4, kept in a folder of its own because the script takes one corner, and the
+energies by trace from S5::
 
-   signoff sim signoff/aardec.toml predecoder --corner tt --samples 12
-   signoff sim signoff/aardec.toml snm --corner tt
-   signoff sim signoff/aardec.toml march --corner tt
-   signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs
-   python3 doc/plots.py --predecoder RUN --snm RUN --march RUN --model RUN --out doc
+   python3 doc/plots.py --predecoder P1 --march S4 --model S5 --out doc
 
-The snm bench runs the 30 mismatch samples of its row by default. The runs gave the figures below,
-which agree with the CI run at tt.
+The butterflies come from an earlier run of ``signoff sim signoff/aardec.toml snm --corner tt``
+(30 mismatch samples), since the cell has not changed. The runs gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -752,16 +751,16 @@ which agree with the CI run at tt.
      - Figures at tt
    * - predecoder
      - extracted core
-     - energy_ratio 0.9865 without mismatch, share_level 0.526 to 0.532 VDD over 12 samples
+     - energy_ratio 0.7575 without mismatch, share_level 0.531 to 0.534 VDD over 12 samples (P1)
    * - snm
      - schematic cell
      - read_snm 220 mV (mean minus 3 sigma of 30 samples)
    * - march
      - extracted core in the slice
-     - 0 of 512 bit errors, DOUT margin 599 mV, slice_power 233.9 uW, 48 PDCR pulses
-       rising at least 2.51 ns ahead of the change of pair 0
+     - 0 of 512 bit errors, DOUT margin 599 mV, slice_power 231.5 uW, 48 PDCR pulses
+       rising at least 2.51 ns ahead of the change of pair 0 (S4)
 
-``--model RUN`` adds ``energy_by_trace.png`` from the run of the model bench at the five corners
+``--model`` adds ``energy_by_trace.png`` from the run of the model bench at the five corners
 named in *Energy model*.
 
 .. figure:: energy_by_trace.png

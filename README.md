@@ -41,22 +41,22 @@ Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
 |---|---|---|---|---|---|---|
-| pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, CI | met |
-| pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, CI | met |
+| pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, S4 | met |
+| pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, S4 | met |
 | energy_ratio | at most 0.80 | all five | 0.758 tt, 0.770 ss, 0.770 ff, 0.764 sf, 0.769 fs | extracted core | predecoder, S1 and S2 | met |
 | share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.531 to 0.563 VDD over 60 samples | extracted core | predecoder with mismatch, S2 | met |
-| bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, CI | met |
+| bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, S4 | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
-| slice_power | at most 450 uW | tt | 234 uW | extracted core in the slice | march, CI | met |
+| slice_power | at most 450 uW | tt | 231 uW | extracted core in the slice | march, S4 | met |
 | model_error | at most 10 % | all five | 0.806 tt, 0.717 ss, 0.823 ff, 0.743 sf, 0.853 fs | model against the extracted core with the other predecoders schematic | model, S5 | met |
 | logic_failures | 0 | one run | 0 of 103,811 checks and 3,975 reset samples | RTL in Icarus | logic, CI | met |
 | flow_violations | 0 | slow and fast | 0 | routed logic on sg13g2_stdcell | flow, CI | met |
 | flow_setup_slack | at least 0 ns | slow and fast, 5 % derate | 0.626 ns slow, 1.073 ns fast | routed logic | flow, CI | met |
 | flow_hold_slack | at least 0 ns | slow and fast, 5 % derate | 0.111 ns slow, 0.120 ns fast | routed logic | flow, CI | met |
 | model_energy_ratio (own row) | at most 0.80 | all five | 0.759 tt, 0.772 ss, 0.772 ff, 0.765 sf, 0.771 fs | model from block runs of the extracted core | model, S5 | met |
-| read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, CI | met |
+| read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, S4 | met |
 | energy_ratio_random (stretch) | at most 0.85 | all five | 0.755 tt, 0.768 ss, 0.767 ff, 0.762 sf, 0.767 fs | extracted core | predecoder_random, S2 | met |
-| slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4046 nW | schematic slice | leakage, CI | missed |
+| slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4061 nW | extracted core in the slice | leakage, S4 | missed |
 | DRC, LVS of aardec_crpd | zero errors, match | | clean, matched, 411.5 um² | drawn core | S3 | met |
 
 The march writes and reads a checkerboard and its inverse along a Gray-coded consecutive address
@@ -138,7 +138,7 @@ and 411.5 um² (S3). `layout/plot_layout.py` makes the picture from the GDS.
 | `tests/faults/gp_on_decode.patch`, second entry | aardec | the same slip, seen through the model's parameter runs | `model_energy_ratio` |
 | `tests/faults/pdcr_late.patch` | aardec | the PDCR decision taken an access late, from the access being started | `logic_failures` |
 
-The fault figures come from `signoff run signoff/aardec_crpd.toml --only faults -j 4`.
+The fault figures come from `signoff run signoff/aardec_crpd.toml --only faults -j 2`.
 
 Open items, all listed in `signoff/pending`: the leakage stretch row.
 
