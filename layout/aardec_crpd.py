@@ -287,8 +287,7 @@ def build_slice(layout):
     # Join the decoder's NMOS output to D in its own row, away from the PDCR feed over the channel
     draw.hwire("metal2", 0.15, 1.29, N_PAD)
 
-    # Drop the full straps and the upper half of S to their tracks
-    # The two halves of S overlap on Metal2, so one via serves both.
+    # Drop the full straps to their tracks
     draw.via1(1.29, L5)
     draw.via1(1.86, L2)
 
@@ -305,6 +304,7 @@ def build_slice(layout):
 
     # Run GN and S to the output NMOS and the switch on Metal3
     # On Metal1 they ran beside X and GP over 2 um, and their coupling was a third of each net.
+    # The two halves of S overlap on Metal2 and leave on one Via2.
     draw.via(2, 2.94, L1)
     s_y = L3 + 0.2
     draw.box("metal3", 2.795, L1 - 0.1, gn_x + 0.105, L1 + 0.1)

@@ -40,7 +40,7 @@ XMNL3 L3 LB3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * Wire loads of the complements and decode outputs
 * Zero unless set. The predecoder bench gives them the capacitance of the drawn recycling core's
-* G0B, G1B and DB nets, so that both predecoders carry the same wiring.
+* G0B, G1B and D nets, so that both predecoders carry the same wiring.
 CWB0 G0B VSS {cbar0}
 CWB1 G1B VSS {cbar1}
 CWD0 LB0 VSS {cdecode}
