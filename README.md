@@ -37,7 +37,8 @@ checks the drawn core alone: DRC, LVS and the energy row on the extracted netlis
 ngspice with the kit's models, one thread per run. S1 to S5 in the run column are the runs listed
 below the table, made at the commit that carries these figures. "CI" is the CI run of 2026-12-23 at
 commit 25fde02 (`bash .ci/run` in a clean clone), for the blocks that have not changed since.
-Records in `doc/runs/` name their own commands.
+The CI run at commit 7542fdd printed the same values for every row and ended in SIGNOFF PASS in
+both configurations. Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
 |---|---|---|---|---|---|---|
@@ -177,27 +178,29 @@ its budget (`doc/runs/recycling_layout.txt`).
 
 ## Run times
 
-Time of one run of each bench, from the run folders of the CI run at 25fde02 on 8 cores, with
-seven runs of `signoff/aardec.toml` and two of `signoff/aardec_crpd.toml` side by side. Every
-ngspice run has one thread, so its wall time is its CPU time. The flow uses two threads, and its
-CPU time (user and system) was taken from a run of `signoff sim signoff/aardec.toml flow` outside CI.
+Time of one run of each bench, from the run folders of the CI run at commit 7542fdd on 8 cores,
+which carries the figures above and in which both configurations ended in SIGNOFF PASS. The two
+configurations run side by side, `signoff/aardec.toml` with seven runs at once. Every ngspice run
+has one thread, so its wall time is its CPU time. The rows marked 25fde02 come from the CI run at
+that commit, since those benches have not changed. The flow uses two threads, and its CPU time
+(user and system) was taken from a run of `signoff sim signoff/aardec.toml flow` outside CI.
 
 | bench | run | time per run | CPU time per run | runs in CI |
 |---|---|---|---|---|
-| march | one corner, 1312 ns of the whole slice | 23 to 26 min | the same | 5 |
-| read | one corner and temperature, 112 ns of the whole slice | 2.4 to 2.6 min | the same | 3, and 1 more for the fault |
-| predecoder | one corner or sample, 9 Gray steps | 10 to 19 s | the same | 65 in aardec, 5 in aardec_crpd, up to 10 more for its faults |
-| predecoder_random | one corner, 16 steps | 16 to 20 s | the same | 5 |
-| snm | one sample | below 1 s | the same | 150 (30 samples at each corner) |
-| leakage | ff, 500 ns idle | 43 s | the same | 1 |
-| model | one corner, six decks in turn | 70 to 98 s | the same | 5, and up to 5 more for its fault |
-| logic | both testbenches in Icarus | below 1 s | below 1 s | 1, and 1 more for its fault |
-| flow | synthesis to routing and timing at two corners | 66 s | about 101 s | 1 |
-| DRC, LVS and extraction of aardec_crpd | the drawn core | about 20 s | the same | 1, and 1 more for each fault |
-| column, sense_offset, share, ctrl | design benches outside CI | not timed here | | 0 |
+| march | one corner, 1312 ns of the whole slice | 38 to 42 min | the same | 5 |
+| read | one corner and temperature, 112 ns of the whole slice | 4.1 to 4.5 min | the same | 3, and 1 more for the fault |
+| predecoder | one corner or sample, 9 Gray steps | 12 to 24 s | the same | 65 in aardec, 5 in aardec_crpd, 5 more in each for the pre-driver fault |
+| predecoder_random | one corner, 16 steps | 24 to 30 s | the same | 5 |
+| snm (25fde02) | one sample | below 1 s | the same | 150 (30 samples at each corner) |
+| leakage | ff, 500 ns idle | 84 s | the same | 1 |
+| model | one corner, six decks in turn | 112 to 133 s | the same | 5, and 5 more for its fault |
+| logic (25fde02) | both testbenches in Icarus | below 1 s | below 1 s | 1, and 1 more for its fault |
+| flow (25fde02) | synthesis to routing and timing at two corners | 66 s | about 101 s | 1 |
+| DRC, LVS and extraction of aardec_crpd | the drawn core | about 30 s | the same | 1, and 1 more for each fault |
+| column, sense_offset, share, ctrl, droop | design benches outside CI | not timed here | | 0 |
 
-The whole CI run took 30 min 4 s of wall time, most of it the five marches side by side. In the
-second release's CI each march took 21 to 24 min.
+The whole CI run took 52 min 43 s of wall time, most of it the five marches side by side (the
+aardec spec check took 43 min and its four faults 9 min).
 
 ## Documents
 
