@@ -8,7 +8,7 @@ vctrl vctrl 0 {vdd}
 vbench vbench 0 {vdd}
 vrows vrows 0 {vdd}
 
-* Recycling predecoder on its four line loads
+* Recycling predecoder on its four line loads, 64 row decoders each as in the full array
 .include $ROOT/spice/aardec_pdl_load.spice
 xbg0 g0s g0 vbench 0 bench_buffer
 xbg1 g1s g1 vbench 0 bench_buffer
@@ -47,7 +47,7 @@ let droop_high_1us_mv = (supply - x_high_1us) * 1000
 let droop_low_1us_mv = x_low_1us * 1000
 print droop_high_15ns_mv droop_low_15ns_mv droop_high_200ns_mv droop_low_200ns_mv droop_high_1us_mv droop_low_1us_mv
 
-* Measure the lines at the end, which must still be at their levels of the share
+* Measure the lines at the end, which leave their shared levels once a node is past mid-rail
 meas tran line_old_1us find v(l0) at=1017.5n
 meas tran line_new_1us find v(l1) at=1017.5n
 .endc

@@ -3,10 +3,12 @@
 
 import argparse
 import collections
-import re
 import sys
+from pathlib import Path
 
-SUPPLIES = {"VDD", "VDDC", "VSS"}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crd_study import StudyError, net_totals as extracted_totals  # noqa: E402
+
 SLICES = 4
 
 # Budgets per net in fF, coupling counted on both nets
@@ -29,38 +31,24 @@ BUDGETS = [
     ("CS", "route", "cs", 2.5),
 ]
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
-
 
 class TableError(Exception):
     pass
 
 
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise TableError(f"not a SPICE value: {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
 def net_totals(text):
-    """Wiring capacitance of every signal net in F, coupling counted on both of its nets."""
-    totals = collections.Counter()
-    for line in text.splitlines():
-        if not line.lower().startswith("c"):
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise TableError(f"unreadable capacitor: {line}")
-        value = spice_value(fields[3])
-        if value < 0:
-            raise TableError(f"negative capacitor: {line}")
-        for net in fields[1:3]:
-            if net.upper() not in SUPPLIES:
-                totals[net.lower()] += value
-    if not totals:
-        raise TableError("no wiring capacitors in the extracted netlist")
-    return totals
+    """Wiring capacitance of every signal net in F by lower-case name, coupling on both nets."""
+    try:
+        totals = extracted_totals(text)
+    except StudyError as error:
+        raise TableError(str(error)) from error
+    result = collections.Counter()
+    for net, value in totals.items():
+        result[net.lower()] += value
+    negative = sorted(net for net, value in result.items() if value < 0)
+    if negative:
+        raise TableError(f"negative wiring capacitance on {', '.join(negative)}")
+    return result
 
 
 def instances(kind, key):

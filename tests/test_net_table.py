@@ -62,6 +62,8 @@ def test_garbled_input_fails(tmp_path):
         net_table.net_totals("Cw0 xd0_x VSS\n")
     with pytest.raises(net_table.TableError):
         net_table.net_totals("* no capacitors\n")
+    with pytest.raises(net_table.TableError):
+        net_table.net_totals("Cw0 xd0_x VSS -0.2f\n")
     empty = tmp_path / "empty.spice"
     empty.write_text("")
     assert net_table.main([str(empty)]) == 1
