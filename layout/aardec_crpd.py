@@ -1,35 +1,16 @@
 # Recycling 2-to-4 predecoder layout
 
-import atexit
 import os
-import shutil
 import sys
-import tempfile
 
 import klayout.db as db
 
-# Give the kit's PCell library a scratch folder of its own
-# It writes and deletes fixed file names in the temporary folder, so two drawings built at the
-# same time delete each other's files.
-tempfile.tempdir = tempfile.mkdtemp(prefix="aardec_pcells_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-
-sys.modules["pya"] = db
-KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-sys.path += [f"{KIT}/libs.tech/klayout/python",
-             f"{KIT}/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from aardec_layout import END, Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
 
 # Share switch, kept equal to wsw and lsw of spice/aardec_crd.spice
 SHARE_W = 1.05
 SHARE_L = 0.35
-
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-}
-PIN_LAYERS = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2)}
-TEXT_LAYERS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 
 # Slice frame in um, VSS rail at 0 and the VDDC and VDD rail at PITCH
 # Odd slices are mirrored, so neighbours share their rails and the n-well.
@@ -52,149 +33,6 @@ STRAP_X = {"VSS": -6.2, "VDDC": -6.75, "VDD": 8.95}
 LEFT, RIGHT = -7.0, 9.25
 VDDC_END, VDD_START = 6.0, 6.3
 PTAP_END = 6.1
-
-VIA = 0.19
-TRACK = 0.2
-END = 0.145             # track end beyond the last via centre
-METALS = ["metal1", "metal2", "metal3"]
-VIAS = ["via1", "via2"]
-
-
-def nm(value):
-    # Snap to the kit's 5 nm drawing grid
-    return int(round(value * 200)) * 5
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-    def rect(self, layer, x, y, width, height):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def hwire(self, layer, x1, x2, y, width=TRACK, end=END):
-        self.box(layer, min(x1, x2) - end, y - width / 2, max(x1, x2) + end, y + width / 2)
-
-    def vwire(self, layer, x, y1, y2, width=TRACK, end=END):
-        self.box(layer, x - width / 2, min(y1, y2) - end, x + width / 2, max(y1, y2) + end)
-
-    def via(self, level, x, y):
-        self.rect(VIAS[level - 1], x, y, VIA, VIA)
-
-    def via1(self, x, y):
-        """Via1 with a flat Metal1 landing and a Metal2 landing."""
-        self.via(1, x, y)
-        self.rect("metal1", x, y, 0.29, 0.21)
-        self.rect("metal2", x, y, 0.29, 0.21)
-
-    def via12(self, x, y):
-        """Via1 and Via2 at one spot, from a Metal1 track up to a Metal3 bus."""
-        self.via1(x, y)
-        self.via(2, x, y)
-        self.rect("metal2", x, y, 0.29, 0.5)
-        self.rect("metal3", x, y, 0.21, 0.29)
-
-    def label(self, metal, x, y, text, size=0.16):
-        self.rect(metal, x, y, size, size)
-        pin = self.layout.layer(*PIN_LAYERS[metal])
-        self.cell.shapes(pin).insert(db.Box(nm(x - size / 2), nm(y - size / 2), nm(x + size / 2), nm(y + size / 2)))
-        self.cell.shapes(pin).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-        self.cell.shapes(self.layout.layer(*TEXT_LAYERS[metal])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-
-
-class Device:
-    """One kit device; x is the left edge of its PCell and y the bottom of its diffusion."""
-
-    def __init__(self, kind, x, w=0.15, l=0.13, ng=1):
-        self.kind, self.x, self.w, self.l, self.ng = kind, x, w, l, ng
-        self.finger = w / ng
-        narrow = self.finger < 0.3
-        self.gate_offset = 0.37 if narrow else 0.34
-        self.pitch = self.gate_offset + l + (0.07 if narrow else 0.04)
-        self.height = max(self.finger, 0.3)
-        self.y = 0.0
-
-    def gate_x(self, index=0):
-        return self.x + self.gate_offset + index * self.pitch + self.l / 2
-
-    def pad_x(self, index):
-        return self.x + 0.15 + index * self.pitch
-
-    def top(self):
-        return self.y + self.height + (0.18 if self.finger >= 0.3 else 0.105)
-
-    def bottom(self):
-        return self.y - (0.18 if self.finger >= 0.3 else 0.105)
-
-
-class Cell:
-    """Helpers shared by the slice, the input stage and the dummies."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.draw = Drawing(layout, self.cell)
-
-    def place(self, device, y):
-        params = {"w": f"{device.w:.3f}u", "l": f"{device.l:.3f}u", "ng": device.ng}
-        pcell = self.layout.create_cell(device.kind, "SG13_dev", params)
-        self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(nm(device.x), nm(y))))
-        device.y = y
-        return device
-
-    def poly(self, x, y1, y2, length=0.13):
-        self.draw.box("gatpoly", x - length / 2, min(y1, y2), x + length / 2, max(y1, y2))
-
-    def contact(self, x, y, length=0.13, upright=False):
-        """Poly contact with a Metal1 landing that a track or a via continues."""
-        draw = self.draw
-        draw.rect("gatpoly", x, y, max(0.30, length), 0.30)
-        draw.rect("cont", x, y, 0.16, 0.16)
-        if upright:
-            draw.rect("metal1", x, y, 0.16, 0.26)
-        else:
-            draw.rect("metal1", x, y, 0.26, 0.16)
-
-    def gate(self, device, y, index=0):
-        """Run a gate to a poly contact at height y."""
-        gx = device.gate_x(index)
-        if y > device.top():
-            self.poly(gx, device.top() - 0.01, y, device.l)
-        else:
-            self.poly(gx, y, device.bottom() + 0.01, device.l)
-        self.contact(gx, y, device.l)
-
-    def to_rail(self, x, y, rail_y, width=0.16):
-        self.draw.vwire("metal1", x, y, rail_y, width, end=0)
-
-    def rail(self, y, x1, x2, ptap=False, ntap=None):
-        draw = self.draw
-        draw.box("metal1", x1, y - 0.17, x2, y + 0.17)
-        if ptap:
-            draw.box("activ", x1 + 0.1, y - 0.15, PTAP_END, y + 0.15)
-            draw.box("psd", x1 + 0.07, y - 0.18, PTAP_END + 0.03, y + 0.18)
-            for x in frange(x1 + 0.25, PTAP_END - 0.15, 0.5):
-                draw.rect("cont", x, y, 0.16, 0.16)
-        if ntap:
-            left, right = ntap
-            draw.box("activ", left, y - 0.15, right, y + 0.15)
-            for x in frange(left + 0.15, right - 0.15, 0.4):
-                draw.rect("cont", x, y, 0.16, 0.16)
-
-
-def frange(start, stop, step):
-    values = []
-    x = start
-    while x <= stop + 1e-9:
-        values.append(round(x, 3))
-        x += step
-    return values
-
 
 # Line slice
 
@@ -219,7 +57,7 @@ def build_slice(layout):
     p["MPL"] = slice_.place(Device("pmos", DRIVER_X, w=1.2, ng=2), PITCH - 0.45 - 0.6)
 
     # Draw the rails, the substrate ties and the n-well
-    slice_.rail(0.0, LEFT, RIGHT, ptap=True)
+    slice_.rail(0.0, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
     slice_.rail(PITCH, LEFT, VDDC_END)
     slice_.rail(PITCH, VDD_START, RIGHT, ntap=(DRIVER_X + 1.63, DRIVER_X + 2.33))
     draw.box("nwell", -0.45, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
@@ -355,7 +193,7 @@ def build_inputs(layout):
     rail = INPUT_RAIL
     inputs.rail(rail, LEFT, 4.75)
     inputs.rail(rail, 4.95, RIGHT, ntap=(5.4, 6.3))
-    inputs.rail(rail + INPUT_HEIGHT, LEFT, RIGHT, ptap=True)
+    inputs.rail(rail + INPUT_HEIGHT, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
     draw.box("nwell", -0.45, rail - 0.55, 6.6, rail + 1.06)
     gate_y = rail + 1.5
 
@@ -401,7 +239,7 @@ def build_inputs(layout):
 def build_dummy(layout):
     dummy = Cell(layout, "aardec_crpd_dummy")
     draw = dummy.draw
-    dummy.rail(1.5, LEFT, RIGHT, ptap=True)
+    dummy.rail(1.5, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
     xs = [0.57 * index for index in range(14)]
     for x in xs:
         device = dummy.place(Device("nmos", x), N_ROW)
@@ -417,8 +255,16 @@ def build_dummy(layout):
     return dummy.cell
 
 
+PINS = {"G0": ("INPUT", "SIGNAL"), "G1": ("INPUT", "SIGNAL"), "PDCR": ("INPUT", "SIGNAL"),
+        "L0": ("OUTPUT", "SIGNAL"), "L1": ("OUTPUT", "SIGNAL"), "L2": ("OUTPUT", "SIGNAL"),
+        "L3": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VDDC": ("INOUT", "POWER"),
+        "VSS": ("INOUT", "GROUND")}
+
+
 def main():
     out = sys.argv[1]
+    lef = sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(out))),
+                                                              "lef", "aardec_crpd.lef")
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -480,8 +326,12 @@ def main():
             draw.via(1, x, y)
         draw.label("metal2", x, (min(ys) + max(ys)) / 2, net)
 
+    # Put the block's corner at the origin and write its abstract from the same shapes
+    move_to_origin(top)
     layout.write(out)
     print(f"wrote {out}")
+    write_lef(layout, top, lef, PINS)
+    print(f"wrote {lef}")
 
 
 if __name__ == "__main__":
