@@ -222,3 +222,41 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - The droop of the dynamic latch node is run at ff and 105 C over 15 ns and over longer
        holds, and the datasheet limits PDCR high to 200 ns.
      - The droop bench (``signoff sim signoff/aardec.toml droop --corner ff --schematic``).
+   * - R27
+     - A drawn ``aardec_pd_en`` with only a layout key in the models configuration would be
+       simulated extracted even where LVS fails, so an enable NMOS drawn at 0.30 um instead of
+       0.45 um would pass the march and the read, with 943 mV of bitline differential against
+       100 mV, and land without DRC, LVS or a LEF check.
+     - serious
+     - ``aardec_pd`` and ``aardec_pd_en`` are both leaf cells of ``signoff/aardec_pd.toml``, of
+       kind analog, each with one own delay row on that block alone at every corner.
+     - ``signoff run signoff/aardec_pd.toml`` in CI (DRC, LVS, LEF and both delay rows).
+   * - R28
+     - Removing the peer's copied wiring would break the model in the same landing, because the
+       model bench wrote its peer deck from those copies and its test compares the committed
+       decks with their generator. The circuit study also put copies on the peer.
+     - serious
+     - The model's peer deck instantiates the bare drawn peer and is written again, and the
+       study reads its peer wiring from the extraction, in the landing that removes the copies.
+     - ``make test`` and the model bench at the five corners in CI.
+   * - R29
+     - The control and PDCR budgets were labelled per changing step, but the predecoder bench
+       averages each supply over its nine measured steps, seven of which change pair 0.
+     - minor
+     - Both budgets are per bench step.
+     - The figures of the predecoder bench.
+   * - R30
+     - The margin to the aims rested on the old core's calibration of the lumped schematic
+       against the extraction (0.025 to 0.035). For the present driver the lumped schematic
+       reads about 0.013 above the extraction.
+     - minor
+     - The basis is restated: a core at the budgets should extract near 0.69 at ss against a
+       drawn peer and about 0.72 at the cold crossing.
+     - The energy row at the five corners and the crossing record (``doc/runs/crossings.txt``).
+   * - R31
+     - A route budget of 2.5 fF ignored the climb of 18.5 to 21.2 um from an input stage below
+       the stack to the last gate fed, which alone is 3.0 to 3.4 fF at 0.16 fF/um.
+     - minor
+     - Routes are budgeted at 3.0 fF, and the PDCR pin, the PDCRB inverter and the complement
+       inverters are placed inside the span of the gates that they feed.
+     - The extracted net table (``doc/runs/recycling_layout.txt``).
