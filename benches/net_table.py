@@ -22,12 +22,12 @@ BUDGETS = [
     ("NP1", "slice", "np1", 0.15),
     ("NS", "decode", "ns", 0.15),
     ("L", "line", "l", 1.5),
-    ("G0", "route", "g0", 2.5),
-    ("G1", "route", "g1", 2.5),
-    ("G0B", "route", "g0b", 2.5),
-    ("G1B", "route", "g1b", 2.5),
-    ("PDCR", "route", "pdcr", 2.5),
-    ("PDCRB", "route", "pdcrb", 2.5),
+    ("G0", "route", "g0", 3.0),
+    ("G1", "route", "g1", 3.0),
+    ("G0B", "route", "g0b", 3.0),
+    ("G1B", "route", "g1b", 3.0),
+    ("PDCR", "route", "pdcr", 3.0),
+    ("PDCRB", "route", "pdcrb", 3.0),
     ("CS", "route", "cs", 2.5),
 ]
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aardec_layout import END, Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
+from aardec_layout import Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
 
 # Share switch, kept equal to wsw and lsw of spice/aardec_crd.spice
 SHARE_W = 1.05
@@ -23,51 +23,85 @@ LEVELS = [1.0, 1.4, 1.8, 2.2, 2.6, 3.0]
 NWELL_Y = P_ROW - 0.31
 L1, L2, L3, L4, L5, L6 = LEVELS
 
-# Vertical buses on Metal3 left of the slices, with no address beside its complement and
-# PDCR apart from PDCRB
-# They are 1 um apart, because at the minimum pitch each one coupled about 2.7 fF to its neighbour.
-BUS_X = {"PDCR": -0.55, "G1": -1.55, "G0": -2.55, "PDCRB": -3.55, "G1B": -4.55, "G0B": -5.55}
-DRIVER_X = 6.42
-CS_X = 8.32
-STRAP_X = {"VSS": -6.2, "VDDC": -6.75, "VDD": 8.95}
-LEFT, RIGHT = -7.0, 9.25
-VDDC_END, VDD_START = 6.0, 6.3
-PTAP_END = 6.1
+# Columns of the slice
+# The decoder and the latch input gate share diffusion on D. The NAND and NOR of X and D share
+# one diffusion (gates X D X D), so X and D each reach their two gates within 1.8 um of the latch.
+GATE_X = 3.25           # left edge of the NAND-NOR pair
+SWITCH_GATE_X = 6.1     # GN to S inverter
+DRIVER_X = 7.35         # output inverter
+SHARE_X = DRIVER_X + 1.02
+CS_X = SHARE_X + 0.88
+LINE_X = DRIVER_X + 0.66
+
+# Vertical routes on Metal3, each over the column of gates that it feeds
+# G0 and G0B feed the first decoder input of alternate slices and run side by side over the middle
+# slices, G1 and G1B feed the second input and share one track split at the G1 inverter.
+# PDCR and PDCRB run between the latch and the NAND-NOR pair, so their taps stay under 1.4 um.
+ROUTE_X = {"G0": -0.5, "G0B": 0.1, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.0}
+
+# Input inverters left of the decoders, inside the span of the gates that they feed
+INVERTER_NEAR = -1.3
+INVERTER_FAR = -2.5
+
+STRAP_X = {"VSS": -3.8, "VDDC": -3.25, "VDD": CS_X + 1.6}
+LEFT, RIGHT = -4.1, CS_X + 1.95
+VDDC_END, VDD_START = 6.85, 7.15
+PTAP_END = DRIVER_X - 0.32
+NWELL_LEFT = -2.9
+
+
+class Slice(Cell):
+    def via_stack(self, x, y):
+        """Metal1 landing up to a Metal3 route."""
+        self.draw.via12(x, y)
+
+    def strap_via(self, x, y):
+        """Via1 on a diffusion pad, with a Metal1 landing wide enough for the via."""
+        self.draw.rect("metal1", x, y, 0.35, 0.26)
+        self.draw.via(1, x, y)
+
+    def series_node(self, x, y):
+        """Metal1 over a series node, up to the minimum area."""
+        self.draw.rect("metal1", x, y, 0.36, 0.26)
+
 
 # Line slice
 
 def build_slice(layout):
     """One line driver with its decoder, drawn once and placed four times."""
-    slice_ = Cell(layout, "aardec_crpd_slice")
+    slice_ = Slice(layout, "aardec_crpd_slice")
     draw = slice_.draw
 
     # Place the columns
-    # The decoder and the latch input gate share diffusion on D, then come the GN NOR2 with the
-    # switch-gate inverter, the GP NAND2, the output inverter and the share switch.
     n, p = {}, {}
-    for name, x in [("MNA", 0.0), ("MNB", 0.57), ("MTN", 1.14), ("MNN2", 2.22), ("MNN1", 2.79),
-                    ("MNS", 3.36), ("MNP1", 4.56), ("MNP2", 5.13)]:
+    for name, x in [("MNA", 0.0), ("MNB", 0.57), ("MTN", 1.14)]:
         n[name] = slice_.place(Device("nmos", x), N_ROW)
-    for name, x in [("MPA", 0.0), ("MPB", 0.57), ("MTP", 1.14), ("MPN2", 2.22), ("MPN1", 2.79),
-                    ("MPP1", 4.56), ("MPP2", 5.13)]:
+    for name, x in [("MPA", 0.0), ("MPB", 0.57), ("MTP", 1.14)]:
         p[name] = slice_.place(Device("pmos", x), P_ROW)
-    p["MPS"] = slice_.place(Device("pmos", 3.36, l=0.25), P_ROW)
+    for index, (lower, upper) in enumerate([("MNP1", "MPP1"), ("MNP2", "MPP2"), ("MNN1", "MPN1"), ("MNN2", "MPN2")]):
+        x = GATE_X + 0.57 * index
+        n[lower] = slice_.place(Device("nmos", x), N_ROW)
+        p[upper] = slice_.place(Device("pmos", x), P_ROW)
+    n["MNS"] = slice_.place(Device("nmos", SWITCH_GATE_X), N_ROW)
+    p["MPS"] = slice_.place(Device("pmos", SWITCH_GATE_X, l=0.25), P_ROW)
     n["MNL"] = slice_.place(Device("nmos", DRIVER_X, w=0.6), N_ROW)
-    n["MSN"] = slice_.place(Device("nmos", DRIVER_X + 1.02, w=SHARE_W, l=SHARE_L), N_ROW)
+    n["MSN"] = slice_.place(Device("nmos", SHARE_X, w=SHARE_W, l=SHARE_L), N_ROW)
     p["MPL"] = slice_.place(Device("pmos", DRIVER_X, w=1.2, ng=2), PITCH - 0.45 - 0.6)
 
     # Draw the rails, the substrate ties and the n-well
     slice_.rail(0.0, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
     slice_.rail(PITCH, LEFT, VDDC_END)
     slice_.rail(PITCH, VDD_START, RIGHT, ntap=(DRIVER_X + 1.63, DRIVER_X + 2.33))
-    draw.box("nwell", -0.45, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
+    draw.box("nwell", NWELL_LEFT, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
 
     # Merge the p-implant of the output inverter with the PMOS row and with its mirror
-    draw.box("psd", 6.0, P_ROW - 0.225, DRIVER_X + 1.5, PITCH + 0.3)
+    draw.box("psd", SWITCH_GATE_X + 0.5, P_ROW - 0.225, DRIVER_X + 1.5, PITCH + 0.3)
 
     # Run shared gates straight through the channel, each to its contact level
-    shared = [("MNA", "MPA", L3), ("MNB", "MPB", L4), ("MNN2", "MPN2", L5), ("MNN1", "MPN1", L2),
-              ("MNS", "MPS", L4), ("MNP1", "MPP1", L2), ("MNP2", "MPP2", L5)]
+    # X takes its gates on L2 and D on L5, with nothing between them in the pair.
+    shared = [("MNA", "MPA", L3), ("MNB", "MPB", L4),
+              ("MNP1", "MPP1", L2), ("MNP2", "MPP2", L5), ("MNN1", "MPN1", L2), ("MNN2", "MPN2", L5),
+              ("MNS", "MPS", L2)]
     for lower, upper, level in shared:
         x = n[lower].gate_x()
         slice_.poly(x, n[lower].top() - 0.01, p[upper].bottom() + 0.01)
@@ -84,88 +118,87 @@ def build_slice(layout):
     for finger in range(2):
         slice_.poly(mpl.gate_x(finger), L5, mpl.bottom() + 0.01)
     draw.box("gatpoly", mpl.gate_x(0) - 0.065, L5 - 0.15, mpl.gate_x(1) + 0.065, L5 + 0.15)
-    slice_.contact(mpl.pad_x(1), L5)
+    slice_.contact(mpl.gate_x(0), L5)
 
     # Tie sources to the rails
-    for x in [0.72, 2.37, 3.51, 5.85, n["MNL"].pad_x(0)]:
+    pads = [GATE_X + 0.15 + 0.57 * index for index in range(5)]
+    for x in [0.72, pads[2], pads[4], n["MNS"].pad_x(0), n["MNL"].pad_x(0)]:
         slice_.to_rail(x, N_PAD, 0.0)
-    for x in [0.15, 3.51, 4.71, 5.85]:
+    for x in [0.15, pads[0], pads[2], p["MPS"].x + 0.15]:
         slice_.to_rail(x, P_PAD, PITCH)
     for x in [mpl.pad_x(0), mpl.pad_x(2)]:
         slice_.to_rail(x, P_ROW, PITCH)
 
-    # Land the Metal2 straps on the diffusion contacts
-    # GN leaves the PMOS row beside the X strap, so its landing is narrow and tall.
-    n_straps = [0.15, 1.29, 1.86, 2.94, 4.08, 4.71]
-    p_straps = [1.29, 1.86, 4.2, 5.28]
-    for x in n_straps:
-        draw.rect("metal1", x, N_PAD, 0.35, 0.26)
-        draw.via(1, x, N_PAD)
-    for x in p_straps:
-        draw.rect("metal1", x, P_PAD, 0.35, 0.26)
-        draw.via(1, x, P_PAD)
-    draw.rect("metal1", 2.37, P_PAD, 0.29, 0.32)
-    draw.via(1, 2.37, P_PAD)
+    # Cover the series nodes NS, NP1 and NN1
+    slice_.series_node(0.72, P_PAD)
+    slice_.series_node(pads[1], N_PAD)
+    slice_.series_node(pads[3], P_PAD)
 
-    # Cover the series nodes with enough Metal1
-    draw.rect("metal1", 2.94, P_PAD, 0.30, 0.32)
-    draw.box("metal1", 0.54, P_PAD - 0.10, 0.90, P_PAD + 0.16)
-    draw.box("metal1", 5.10, N_PAD - 0.13, 5.46, N_PAD + 0.13)
-
-    # Draw the straps, each down or up to the track it joins
-    straps = [
-        (1.29, N_PAD, P_PAD), (1.86, N_PAD, P_PAD), (2.37, P_PAD, L4),
-        (2.94, N_PAD, L4), (4.08, N_PAD, L3), (4.2, P_PAD, L3), (4.71, N_PAD, L4), (5.28, P_PAD, L4),
-    ]
-    for x, y1, y2 in straps:
-        draw.vwire("metal2", x, y1, y2)
-        if x not in (1.29, 1.86, 4.08, 4.2):
-            draw.via1(x, y2)
-
-    # Join the decoder's NMOS output to D in its own row, away from the PDCR feed over the channel
+    # Join D on Metal2: both decoder outputs in the NMOS row, then up to the PMOS row
+    for x, y in [(0.15, N_PAD), (1.29, N_PAD), (1.29, P_PAD)]:
+        slice_.strap_via(x, y)
     draw.hwire("metal2", 0.15, 1.29, N_PAD)
+    draw.vwire("metal2", 1.29, N_PAD, P_PAD)
 
-    # Drop the full straps to their tracks
-    draw.via1(1.29, L5)
+    # Join X on Metal2 between the two halves of the latch input gate
+    for y in (N_PAD, P_PAD):
+        slice_.strap_via(1.86, y)
+    draw.vwire("metal2", 1.86, N_PAD, P_PAD)
+
+    # Run X and D to their gates on Metal1, X near the NMOS row and D near the PMOS row
     draw.via1(1.86, L2)
+    draw.hwire("metal1", 1.86, n["MNN1"].gate_x(), L2, 0.16, end=0.13)
+    draw.via1(1.29, L5)
+    draw.hwire("metal1", 1.29, n["MNN2"].gate_x(), L5, 0.16, end=0.13)
 
-    # Draw the Metal1 tracks in the channel
-    gn_x = DRIVER_X - 0.36
-    s_x = n["MSN"].gate_x() - 0.355
-    tracks = [
-        ("D", L5, 1.29, n["MNP2"].gate_x()), ("X", L2, 1.86, n["MNP1"].gate_x()),
-        ("GN", L4, 2.37, n["MNS"].gate_x()), ("GN", L2, gn_x, n["MNL"].gate_x()),
-        ("S", L3, s_x, n["MSN"].gate_x()), ("GP", L4, 4.71, mpl.pad_x(1)),
-    ]
-    for _, y, x1, x2 in tracks:
-        draw.hwire("metal1", x1, x2, y, 0.16, end=0.13)
+    # Tap PDCRB and PDCR for their routes
+    for name, level in [("PDCRB", L1), ("PDCR", L6)]:
+        draw.hwire("metal1", n["MTN"].gate_x(), ROUTE_X[name], level, 0.16, end=0.13)
+        slice_.via_stack(ROUTE_X[name], level)
 
-    # Run GN and S to the output NMOS and the switch on Metal3
-    # On Metal1 they ran beside X and GP over 2 um, and their coupling was a third of each net.
-    # The two halves of S overlap on Metal2 and leave on one Via2.
-    draw.via(2, 2.94, L1)
-    s_y = L3 + 0.2
-    draw.box("metal3", 2.795, L1 - 0.1, gn_x + 0.105, L1 + 0.1)
-    draw.box("metal3", gn_x - 0.105, L1 - 0.1, gn_x + 0.105, L2 + 0.145)
-    draw.via12(gn_x, L2)
-    draw.via(2, 4.2, s_y)
-    draw.box("metal3", 4.055, s_y - 0.1, s_x + 0.105, s_y + 0.1)
-    draw.box("metal3", s_x - 0.105, L3 - 0.145, s_x + 0.105, s_y + 0.1)
-    draw.via12(s_x, L3)
+    # Take GP from the NAND's NMOS output up to its PMOS output on Metal2
+    # The bend at L4 keeps the strap clear of the PDCR tap.
+    gp_n, gp_p = pads[0], pads[1]
+    slice_.strap_via(gp_n, N_PAD)
+    slice_.strap_via(gp_p, P_PAD)
+    draw.vwire("metal2", gp_n, N_PAD, L4)
+    draw.hwire("metal2", gp_n, gp_p, L4)
+    draw.vwire("metal2", gp_p, L4, P_PAD)
 
-    # Raise GP to its contact
-    draw.vwire("metal1", mpl.pad_x(1), L4, L5, 0.16, end=0.08)
+    # Run GP on L4 to the output PMOS, whose fingers meet on L5
+    draw.via1(gp_p, L4)
+    draw.hwire("metal1", gp_p, mpl.gate_x(0), L4, 0.16, end=0.08)
+    draw.vwire("metal1", mpl.gate_x(0), L4, L5, 0.16, end=0.08)
+
+    # Take GN from the NOR's NMOS output to its PMOS output on Metal2
+    gn_n, gn_p = pads[3], pads[4]
+    slice_.strap_via(gn_n, N_PAD)
+    slice_.strap_via(gn_p, P_PAD)
+    draw.hwire("metal2", gn_n, gn_p, N_PAD)
+    draw.vwire("metal2", gn_p, N_PAD, P_PAD)
+
+    # Run GN on L2 to the switch-gate inverter and the output NMOS
+    draw.via1(gn_p, L2)
+    draw.hwire("metal1", gn_p, n["MNL"].gate_x(), L2, 0.16, end=0.13)
+
+    # Join S between the inverter's outputs and run it on L3 to the share switch
+    s_n, s_p = n["MNS"].pad_x(1), p["MPS"].x + 0.84
+    slice_.strap_via(s_n, N_PAD)
+    slice_.strap_via(s_p, P_PAD)
+    draw.vwire("metal2", s_n, N_PAD, P_PAD)
+    draw.box("metal2", s_n - 0.1, P_PAD - 0.105, s_p + 0.145, P_PAD + 0.105)
+    draw.via1(s_n, L3)
+    draw.hwire("metal1", s_n, n["MSN"].gate_x(), L3, 0.16, end=0.13)
 
     # Join the output inverter and the switch on the line
-    line_x = n["MNL"].pad_x(1)
     line_y = N_ROW + 0.3
-    draw.box("metal1", line_x - 0.08, line_y - 0.15, n["MSN"].pad_x(0) + 0.08, line_y + 0.15)
-    draw.rect("metal1", line_x, line_y, 0.29, 0.3)
-    draw.via(1, line_x, line_y)
+    draw.box("metal1", LINE_X - 0.08, line_y - 0.15, n["MSN"].pad_x(0) + 0.08, line_y + 0.15)
+    draw.rect("metal1", LINE_X, line_y, 0.29, 0.3)
+    draw.via(1, LINE_X, line_y)
     top_y = PITCH - 0.45 - 0.3
-    draw.rect("metal1", line_x, top_y, 0.29, 0.3)
-    draw.via(1, line_x, top_y)
-    draw.vwire("metal2", line_x, line_y, top_y)
+    draw.rect("metal1", LINE_X, top_y, 0.29, 0.3)
+    draw.via(1, LINE_X, top_y)
+    draw.vwire("metal2", LINE_X, line_y, top_y)
 
     # Put the switch source on a Metal2 landing for the share bus
     cs_y = N_ROW + SHARE_W / 2
@@ -175,63 +208,38 @@ def build_slice(layout):
 
     ports = {"GA": (n["MNA"].gate_x(), L3), "GB": (n["MNB"].gate_x(), L4),
              "PDCRB": (n["MTN"].gate_x(), L1), "PDCR": (p["MTP"].gate_x(), L6),
-             "LINE": (line_x, (line_y + top_y) / 2), "CS": (CS_X, cs_y)}
+             "LINE": (LINE_X, (line_y + top_y) / 2), "CS": (CS_X, cs_y)}
     return slice_.cell, ports
 
 
 # Input inverters and PDCR complement
 
-INPUT_RAIL = 2.95
-INPUT_LEVELS = [2.45, 1.95, 1.45, 0.95, 0.45, -0.05]
-INPUT_HEIGHT = 3.0
+def build_inverter(layout, name, in_level, out_level):
+    """Minimum inverter in the slice frame, input contacted on in_level, output on out_level."""
+    inverter = Slice(layout, name)
+    draw = inverter.draw
+    nmos = inverter.place(Device("nmos", 0.0), N_ROW)
+    pmos = inverter.place(Device("pmos", 0.0), P_ROW)
+    gate_x = nmos.gate_x()
+    inverter.poly(gate_x, nmos.top() - 0.01, pmos.bottom() + 0.01)
+    inverter.contact(gate_x, in_level)
 
+    # Output on the left pads, supplies on the right
+    inverter.to_rail(0.72, N_PAD, 0.0)
+    inverter.to_rail(0.72, P_PAD, PITCH)
+    for y in (N_PAD, P_PAD):
+        inverter.strap_via(0.15, y)
+    draw.vwire("metal2", 0.15, N_PAD, P_PAD)
 
-def build_inputs(layout):
-    """Three inverters under the buses, mirrored so that their VSS rail meets the bottom dummy."""
-    inputs = Cell(layout, "aardec_crpd_inputs")
-    draw = inputs.draw
-    rail = INPUT_RAIL
-    inputs.rail(rail, LEFT, 4.75)
-    inputs.rail(rail, 4.95, RIGHT, ntap=(5.4, 6.3))
-    inputs.rail(rail + INPUT_HEIGHT, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
-    draw.box("nwell", -0.45, rail - 0.55, 6.6, rail + 1.06)
-    gate_y = rail + 1.5
+    # Join a track just above the NMOS pad on Metal1, since a second via would come too close
+    if out_level - N_PAD < 0.5:
+        draw.box("metal1", 0.005, N_PAD, 0.295, out_level)
+    else:
+        draw.via1(0.15, out_level)
 
-    # Cover the three PMOS with one p-implant, so that no gap is left between them
-    draw.box("psd", 0.12, rail + 0.45 - 0.225, 3.95, rail + 0.45 + 0.525)
-    p_y, n_y = rail + 0.45, rail + INPUT_HEIGHT - 0.75
-
-    # Order the inverters so that each band track passes only stubs that end above it
-    stages = [("PDCR", "PDCRB", 0.3), ("G1", "G1B", 1.7), ("G0", "G0B", 3.1)]
-    for index, (source, output, out_x) in enumerate(stages):
-        nmos = inputs.place(Device("nmos", out_x - 0.15), n_y)
-        inputs.place(Device("pmos", out_x - 0.15), p_y)
-        gx = nmos.gate_x()
-        inputs.poly(gx, p_y + 0.3 + 0.095, n_y - 0.095)
-        inputs.contact(gx, gate_y)
-        inputs.to_rail(out_x + 0.57, n_y + 0.15, rail + INPUT_HEIGHT)
-        inputs.to_rail(out_x + 0.57, p_y + 0.15, rail)
-
-        # Take the output down a strap and along its band track to its bus
-        out_level = INPUT_LEVELS[2 * index]
-        for y in (n_y + 0.15, p_y + 0.15):
-            draw.rect("metal1", out_x, y, 0.35, 0.26)
-            draw.via(1, out_x, y)
-        draw.box("metal2", out_x - 0.1, out_level - 0.1, out_x + 0.1, n_y + 0.15 + END)
-        draw.hwire("metal2", BUS_X[output], out_x, out_level)
-        draw.via(2, BUS_X[output], out_level)
-        draw.rect("metal3", BUS_X[output], out_level, 0.21, 0.29)
-
-        # Bring the input from its bus along the next band track
-        in_level = INPUT_LEVELS[2 * index + 1]
-        stub_x = out_x + 0.85
-        draw.hwire("metal1", gx, stub_x, gate_y, 0.16, end=0.13)
-        draw.via1(stub_x, gate_y)
-        draw.box("metal2", stub_x - 0.1, in_level - 0.1, stub_x + 0.1, gate_y + END)
-        draw.hwire("metal2", BUS_X[source], stub_x, in_level)
-        draw.via(2, BUS_X[source], in_level)
-        draw.rect("metal3", BUS_X[source], in_level, 0.21, 0.29)
-    return inputs.cell
+    # Carry the p-implant on to the decoder's, so that no narrow gap is left between them
+    draw.box("psd", -0.18, P_ROW - 0.225, 1.35, P_ROW + 0.525)
+    return inverter.cell, (gate_x, in_level), (0.15, out_level)
 
 
 # End dummies, so that the outer slices see the same neighbours as the inner ones
@@ -240,7 +248,7 @@ def build_dummy(layout):
     dummy = Cell(layout, "aardec_crpd_dummy")
     draw = dummy.draw
     dummy.rail(1.5, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
-    xs = [0.57 * index for index in range(14)]
+    xs = [0.57 * index for index in range(16)]
     for x in xs:
         device = dummy.place(Device("nmos", x), N_ROW)
         dummy.poly(device.gate_x(), device.top() - 0.01, 1.0)
@@ -271,54 +279,84 @@ def main():
     print("drawing the line slice")
     slice_cell, ports = build_slice(layout)
     print("drawing the input inverters and the end dummies")
-    inputs_cell = build_inputs(layout)
+    inverters = {
+        "PDCR": build_inverter(layout, "aardec_crpd_inv_pdcr", L6, L1),
+        "G0": build_inverter(layout, "aardec_crpd_inv_g0", L3, L5),
+        "G1": build_inverter(layout, "aardec_crpd_inv_g1", L2, L4),
+    }
     dummy_cell = build_dummy(layout)
 
     print("placing four slices")
     top = layout.create_cell("aardec_crpd")
     draw = Drawing(layout, top)
-    top.insert(db.CellInstArray(inputs_cell.cell_index(), db.Trans(0, 0)))
-    base = INPUT_RAIL + INPUT_HEIGHT + 1.5
-    top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Trans.M0, 0, nm(base))))
+    top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Trans.M0, 0, 0)))
     for k in range(4):
         if k % 2:
-            trans = db.Trans(db.Trans.M0, 0, nm(base + (k + 1) * PITCH))
+            trans = db.Trans(db.Trans.M0, 0, nm((k + 1) * PITCH))
         else:
-            trans = db.Trans(0, nm(base + k * PITCH))
+            trans = db.Trans(0, nm(k * PITCH))
         top.insert(db.CellInstArray(slice_cell.cell_index(), trans))
-    stack_top = base + 4 * PITCH
+    stack_top = 4 * PITCH
     top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(0, nm(stack_top))))
 
     def at(k, y):
-        return base + (k + 1) * PITCH - y if k % 2 else base + k * PITCH + y
+        return (k + 1) * PITCH - y if k % 2 else k * PITCH + y
 
-    # Feed the gates of each slice from the buses, line k on code k of G1 G0
-    top_feed = {}
+    # Feed the decoder inputs from the routes, line k on code k of G1 G0
+    taps = {name: [] for name in ROUTE_X}
     for k in range(4):
-        feeds = {"GA": "G0B" if k & 1 else "G0", "GB": "G1B" if k & 2 else "G1",
-                 "PDCR": "PDCR", "PDCRB": "PDCRB"}
-        for port, bus in feeds.items():
+        feeds = {"GA": "G0B" if k & 1 else "G0", "GB": "G1B" if k & 2 else "G1"}
+        for port, route in feeds.items():
             x, y = ports[port]
-            draw.hwire("metal1", BUS_X[bus], x, at(k, y), 0.16, end=0.13)
-            draw.via12(BUS_X[bus], at(k, y))
-            top_feed[bus] = max(top_feed.get(bus, 0.0), at(k, y))
+            draw.hwire("metal1", ROUTE_X[route], x, at(k, y), 0.16, end=0.13)
+            draw.via12(ROUTE_X[route], at(k, y))
+            taps[route].append(at(k, y))
+        for route in ("PDCR", "PDCRB"):
+            taps[route].append(at(k, ports[route][1]))
         x, y = ports["LINE"]
         draw.label("metal2", x, at(k, y), f"L{k}")
 
-    # Run each bus from the input stage to its last feed
-    for index, (source, output) in enumerate([("PDCR", "PDCRB"), ("G1", "G1B"), ("G0", "G0B")]):
-        draw.vwire("metal3", BUS_X[output], INPUT_LEVELS[2 * index], top_feed[output])
-        draw.vwire("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], top_feed[source])
-        draw.label("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], source)
+    # Place the input inverters at the middle of the stack
+    # The PDCR complement sits in line 1's frame and drives PDCRB into that slice's latch gate on L1.
+    # The G0 and G1 complements sit in line 2's frame.
+    placements = [("PDCR", 1, INVERTER_NEAR), ("G0", 2, INVERTER_NEAR), ("G1", 2, INVERTER_FAR)]
+    for source, k, x0 in placements:
+        cell, (in_x, in_level), (out_x, out_level) = inverters[source]
+        if k % 2:
+            trans = db.Trans(db.Trans.M0, nm(x0), nm((k + 1) * PITCH))
+        else:
+            trans = db.Trans(nm(x0), nm(k * PITCH))
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        in_y, out_y = at(k, in_level), at(k, out_level)
+        if source == "PDCR":
+            draw.hwire("metal1", x0 + in_x, ports["PDCR"][0], in_y, 0.16, end=0.13)
+            draw.hwire("metal1", x0 + out_x, ports["PDCRB"][0], out_y, 0.16, end=0.13)
+            continue
+        output = source + "B"
+        draw.hwire("metal1", x0 + in_x, ROUTE_X[source], in_y, 0.16, end=0.13)
+        if in_y not in taps[source]:
+            draw.via12(ROUTE_X[source], in_y)
+            taps[source].append(in_y)
+        draw.hwire("metal1", x0 + out_x, ROUTE_X[output], out_y, 0.16, end=0.13)
+        if out_y not in taps[output]:
+            draw.via12(ROUTE_X[output], out_y)
+            taps[output].append(out_y)
+
+    # Run each route from its first tap to its last
+    for route, ys in taps.items():
+        draw.vwire("metal3", ROUTE_X[route], min(ys), max(ys))
+    draw.label("metal3", ROUTE_X["G0"], (min(taps["G0"]) + max(taps["G0"])) / 2, "G0")
+    draw.label("metal3", ROUTE_X["G1"], (min(taps["G1"]) + max(taps["G1"])) / 2, "G1")
+    draw.label("metal3", ROUTE_X["PDCR"], 2 * PITCH, "PDCR")
 
     # Run the share node from the first slice's switch to the last one's
     cs_y = ports["CS"][1]
     draw.vwire("metal2", CS_X, at(0, cs_y), at(3, cs_y))
 
     # Draw the supply straps and label the supply ports
-    rails = {"VSS": [INPUT_RAIL + INPUT_HEIGHT, base, base + 2 * PITCH, base + 4 * PITCH, stack_top + 1.5],
-             "VDDC": [INPUT_RAIL, base + PITCH, base + 3 * PITCH],
-             "VDD": [INPUT_RAIL, base + PITCH, base + 3 * PITCH]}
+    rails = {"VSS": [-1.5, 0.0, 2 * PITCH, 4 * PITCH, stack_top + 1.5],
+             "VDDC": [PITCH, 3 * PITCH],
+             "VDD": [PITCH, 3 * PITCH]}
     for net, ys in rails.items():
         x = STRAP_X[net]
         draw.vwire("metal2", x, min(ys), max(ys), 0.3)

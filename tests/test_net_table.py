@@ -47,6 +47,17 @@ def test_units_and_routes():
     assert row(rows, "X")[3] == pytest.approx(1.0)
 
 
+def test_budgets():
+    print("checking the budgets")
+    budgets = {name: budget for name, _, _, budget in net_table.BUDGETS}
+    assert budgets["X"] == budgets["D"] == 1.5
+    assert budgets["GN"] == budgets["S"] == budgets["GP"] == 1.2
+    assert budgets["NN1"] == budgets["NP1"] == budgets["NS"] == 0.15
+    assert budgets["CS"] == 2.5
+    for name in ("G0", "G1", "G0B", "G1B", "PDCR", "PDCRB"):
+        assert budgets[name] == 3.0
+
+
 def test_missing_net_fails():
     print("checking a missing net")
     text = "\n".join(line for line in netlist().splitlines() if " xd2_s " not in line)
