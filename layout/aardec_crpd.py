@@ -26,9 +26,9 @@ L1, L2, L3, L4, L5, L6 = LEVELS
 # Columns of the slice
 # The decoder and the latch input gate share diffusion on D. The NAND and NOR of X and D share
 # one diffusion (gates X D X D), so X and D each reach their two gates within 1.8 um of the latch.
-GATE_X = 3.25           # left edge of the NAND-NOR pair
-SWITCH_GATE_X = 6.1     # GN to S inverter
-DRIVER_X = 7.35         # output inverter
+GATE_X = 3.75           # left edge of the NAND-NOR pair
+SWITCH_GATE_X = 6.6     # GN to S inverter
+DRIVER_X = 7.85         # output inverter
 SHARE_X = DRIVER_X + 1.02
 CS_X = SHARE_X + 0.88
 LINE_X = DRIVER_X + 0.66
@@ -36,18 +36,19 @@ LINE_X = DRIVER_X + 0.66
 # Vertical routes on Metal3, each over the column of gates that it feeds
 # G0 and G0B feed the first decoder input of alternate slices and run side by side over the middle
 # slices, G1 and G1B feed the second input and share one track split at the G1 inverter.
-# PDCR and PDCRB run between the latch and the NAND-NOR pair, so their taps stay under 1.4 um.
-ROUTE_X = {"G0": -0.5, "G0B": 0.1, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.0}
+# PDCR and PDCRB run between the latch and the NAND-NOR pair, 1.1 um apart, because at 0.6 um
+# they coupled 1.2 fF to each other.
+ROUTE_X = {"G0": -1.1, "G0B": -0.4, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.5}
 
 # Input inverters left of the decoders, inside the span of the gates that they feed
-INVERTER_NEAR = -1.3
-INVERTER_FAR = -2.5
+INVERTER_NEAR = -1.9
+INVERTER_FAR = -3.1
 
-STRAP_X = {"VSS": -3.8, "VDDC": -3.25, "VDD": CS_X + 1.6}
-LEFT, RIGHT = -4.1, CS_X + 1.95
-VDDC_END, VDD_START = 6.85, 7.15
+STRAP_X = {"VSS": -4.4, "VDDC": -3.85, "VDD": CS_X + 1.6}
+LEFT, RIGHT = -4.7, CS_X + 1.95
+VDDC_END, VDD_START = 7.35, 7.65
 PTAP_END = DRIVER_X - 0.32
-NWELL_LEFT = -2.9
+NWELL_LEFT = -3.5
 
 
 class Slice(Cell):
@@ -60,9 +61,11 @@ class Slice(Cell):
         self.draw.rect("metal1", x, y, 0.35, 0.26)
         self.draw.via(1, x, y)
 
-    def series_node(self, x, y):
-        """Metal1 over a series node, up to the minimum area."""
-        self.draw.rect("metal1", x, y, 0.36, 0.26)
+    def series_node(self, x, y, rail_y):
+        """Metal1 over a series node, up to the minimum area, grown towards its rail."""
+        inner = y - 0.13 if rail_y > y else y + 0.13
+        outer = rail_y - 0.35 if rail_y > y else rail_y + 0.35
+        self.draw.box("metal1", x - 0.12, inner, x + 0.12, outer)
 
 
 # Line slice
@@ -130,15 +133,20 @@ def build_slice(layout):
         slice_.to_rail(x, P_ROW, PITCH)
 
     # Cover the series nodes NS, NP1 and NN1
-    slice_.series_node(0.72, P_PAD)
-    slice_.series_node(pads[1], N_PAD)
-    slice_.series_node(pads[3], P_PAD)
+    slice_.series_node(0.72, P_PAD, PITCH)
+    slice_.series_node(pads[1], N_PAD, 0.0)
+    slice_.series_node(pads[3], P_PAD, PITCH)
 
-    # Join D on Metal2: both decoder outputs in the NMOS row, then up to the PMOS row
+    # Join D on Metal2: both decoder outputs in the NMOS row, then up the decoder's left edge
+    # and over on L6 to the PMOS row
+    # A strap at the D pad ran beside the X strap over the whole channel and took 0.34 fF of X to D.
     for x, y in [(0.15, N_PAD), (1.29, N_PAD), (1.29, P_PAD)]:
         slice_.strap_via(x, y)
-    draw.hwire("metal2", 0.15, 1.29, N_PAD)
-    draw.vwire("metal2", 1.29, N_PAD, P_PAD)
+    draw.box("metal2", 0.05, N_PAD - 0.1, 1.435, N_PAD + 0.1)
+    draw.box("metal2", 0.05, N_PAD - 0.145, 0.25, L6 + 0.1)
+    draw.box("metal2", 0.05, L6 - 0.1, 1.39, L6 + 0.1)
+    draw.vwire("metal2", 1.29, L5, P_PAD)
+    draw.box("metal2", 1.145, L5, 1.435, L6)
 
     # Join X on Metal2 between the two halves of the latch input gate
     for y in (N_PAD, P_PAD):
@@ -156,19 +164,22 @@ def build_slice(layout):
         draw.hwire("metal1", n["MTN"].gate_x(), ROUTE_X[name], level, 0.16, end=0.13)
         slice_.via_stack(ROUTE_X[name], level)
 
-    # Take GP from the NAND's NMOS output up to its PMOS output on Metal2
-    # The bend at L4 keeps the strap clear of the PDCR tap.
+    # Take GP from the NAND's NMOS output up to its PMOS output and over the pair on Metal2
+    # The bend at L4 keeps the strap clear of the PDCR tap, and Metal2 keeps GP off the D track.
     gp_n, gp_p = pads[0], pads[1]
+    gp_via = pads[4] - 0.48
+    gp_bend = n["MNN2"].gate_x() + 0.405
     slice_.strap_via(gp_n, N_PAD)
     slice_.strap_via(gp_p, P_PAD)
     draw.vwire("metal2", gp_n, N_PAD, L4)
-    draw.hwire("metal2", gp_n, gp_p, L4)
+    draw.hwire("metal2", gp_n, gp_via, L4)
     draw.vwire("metal2", gp_p, L4, P_PAD)
 
-    # Run GP on L4 to the output PMOS, whose fingers meet on L5
-    draw.via1(gp_p, L4)
-    draw.hwire("metal1", gp_p, mpl.gate_x(0), L4, 0.16, end=0.08)
-    draw.vwire("metal1", mpl.gate_x(0), L4, L5, 0.16, end=0.08)
+    # Run GP on to the output PMOS on L5, where its fingers meet, away from GN on L2 and S on L3
+    draw.via1(gp_via, L4)
+    draw.hwire("metal1", gp_via, gp_bend, L4, 0.16, end=0.08)
+    draw.vwire("metal1", gp_bend, L4, L5, 0.16, end=0.08)
+    draw.hwire("metal1", gp_bend, mpl.gate_x(0), L5, 0.16, end=0.08)
 
     # Take GN from the NOR's NMOS output to its PMOS output on Metal2
     gn_n, gn_p = pads[3], pads[4]
@@ -231,9 +242,11 @@ def build_inverter(layout, name, in_level, out_level):
         inverter.strap_via(0.15, y)
     draw.vwire("metal2", 0.15, N_PAD, P_PAD)
 
-    # Join a track just above the NMOS pad on Metal1, since a second via would come too close
+    # Join a track next to a pad on Metal1, since a second via would come too close
     if out_level - N_PAD < 0.5:
         draw.box("metal1", 0.005, N_PAD, 0.295, out_level)
+    elif P_PAD - out_level < 0.5:
+        draw.box("metal1", 0.005, out_level, 0.295, P_PAD)
     else:
         draw.via1(0.15, out_level)
 
@@ -281,7 +294,7 @@ def main():
     print("drawing the input inverters and the end dummies")
     inverters = {
         "PDCR": build_inverter(layout, "aardec_crpd_inv_pdcr", L6, L1),
-        "G0": build_inverter(layout, "aardec_crpd_inv_g0", L3, L5),
+        "G0": build_inverter(layout, "aardec_crpd_inv_g0", L3, L6),
         "G1": build_inverter(layout, "aardec_crpd_inv_g1", L2, L4),
     }
     dummy_cell = build_dummy(layout)
@@ -318,8 +331,8 @@ def main():
 
     # Place the input inverters at the middle of the stack
     # The PDCR complement sits in line 1's frame and drives PDCRB into that slice's latch gate on L1.
-    # The G0 and G1 complements sit in line 2's frame.
-    placements = [("PDCR", 1, INVERTER_NEAR), ("G0", 2, INVERTER_NEAR), ("G1", 2, INVERTER_FAR)]
+    # The G1 and G0 complements sit in line 2's frame, with G0B leaving on L6, clear of G1B on L4.
+    placements = [("PDCR", 1, INVERTER_NEAR), ("G1", 2, INVERTER_NEAR), ("G0", 2, INVERTER_FAR)]
     for source, k, x0 in placements:
         cell, (in_x, in_level), (out_x, out_level) = inverters[source]
         if k % 2:
