@@ -153,11 +153,24 @@ def build_slice(layout):
         slice_.strap_via(1.86, y)
     draw.vwire("metal2", 1.86, N_PAD, P_PAD)
 
-    # Run X and D to their gates on Metal1, X near the NMOS row and D near the PMOS row
-    draw.via1(1.86, L2)
-    draw.hwire("metal1", 1.86, n["MNN1"].gate_x(), L2, 0.16, end=0.13)
+    # Carry X over the PDCR and PDCRB taps on Metal2, then to its gates on L2
+    # On Metal1 it ran beside the PDCRB tap and 1.2 um from D, and took 0.35 fF from each slice's PDCRB.
+    x_track = L2 + 0.2
+    x_drop = GATE_X - 0.35
+    draw.vwire("metal2", 1.86, x_track, x_track)
+    draw.hwire("metal2", 1.86, x_drop, x_track)
+    draw.via1(x_drop, x_track)
+    draw.box("metal1", x_drop - 0.145, L2 - 0.08, x_drop + 0.145, x_track + 0.105)
+    draw.hwire("metal1", x_drop, n["MNN1"].gate_x(), L2, 0.16, end=0.145)
+
+    # Run D to its gates on L5, dropping to L4 under the PDCR tap on L6
+    d_down, d_up = 1.515, ROUTE_X["PDCR"] + 0.45
     draw.via1(1.29, L5)
-    draw.hwire("metal1", 1.29, n["MNN2"].gate_x(), L5, 0.16, end=0.13)
+    draw.hwire("metal1", 1.29, d_down, L5, 0.16, end=0.08)
+    draw.vwire("metal1", d_down, L4, L5, 0.16, end=0.08)
+    draw.hwire("metal1", d_down, d_up, L4, 0.16, end=0.08)
+    draw.vwire("metal1", d_up, L4, L5, 0.16, end=0.08)
+    draw.hwire("metal1", d_up, n["MNN2"].gate_x(), L5, 0.16, end=0.13)
 
     # Tap PDCRB and PDCR for their routes
     for name, level in [("PDCRB", L1), ("PDCR", L6)]:
