@@ -26,9 +26,9 @@ L1, L2, L3, L4, L5, L6 = LEVELS
 # Columns of the slice
 # The decoder and the latch input gate share diffusion on D. The NAND and NOR of X and D share
 # one diffusion (gates X D X D), so X and D each reach their two gates within 1.8 um of the latch.
-GATE_X = 3.75           # left edge of the NAND-NOR pair
-SWITCH_GATE_X = 6.6     # GN to S inverter
-DRIVER_X = 7.85         # output inverter
+GATE_X = 4.15           # left edge of the NAND-NOR pair
+SWITCH_GATE_X = 7.0     # GN to S inverter
+DRIVER_X = 8.25         # output inverter
 SHARE_X = DRIVER_X + 1.02
 CS_X = SHARE_X + 0.88
 LINE_X = DRIVER_X + 0.66
@@ -36,9 +36,9 @@ LINE_X = DRIVER_X + 0.66
 # Vertical routes on Metal3, each over the column of gates that it feeds
 # G0 and G0B feed the first decoder input of alternate slices and run side by side over the middle
 # slices, G1 and G1B feed the second input and share one track split at the G1 inverter.
-# PDCR and PDCRB run between the latch and the NAND-NOR pair, 1.1 um apart, because at 0.6 um
+# PDCR and PDCRB run between the latch and the NAND-NOR pair, 1.5 um apart, because at 0.6 um
 # they coupled 1.2 fF to each other.
-ROUTE_X = {"G0": -1.1, "G0B": -0.4, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.5}
+ROUTE_X = {"G0": -1.1, "G0B": -0.4, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.9}
 
 # Input inverters left of the decoders, inside the span of the gates that they feed
 INVERTER_NEAR = -1.9
@@ -46,7 +46,7 @@ INVERTER_FAR = -3.1
 
 STRAP_X = {"VSS": -4.4, "VDDC": -3.85, "VDD": CS_X + 1.6}
 LEFT, RIGHT = -4.7, CS_X + 1.95
-VDDC_END, VDD_START = 7.35, 7.65
+VDDC_END, VDD_START = 7.75, 8.05
 PTAP_END = DRIVER_X - 0.32
 NWELL_LEFT = -3.5
 
