@@ -238,6 +238,27 @@ def build_slice(layout):
 
 # Input inverters and PDCR complement
 
+def build_complement(layout):
+    """PDCR complement in a slice's gap, with its outputs under the PDCRB route and its gate on
+    the slice's PDCR tap."""
+    complement = Slice(layout, "aardec_crpd_inv_pdcr")
+    x0 = ROUTE_X["PDCRB"] - 0.15
+    nmos = complement.place(Device("nmos", x0), N_ROW)
+    pmos = complement.place(Device("pmos", x0), P_ROW)
+    gate_x = nmos.gate_x()
+    complement.poly(gate_x, nmos.top() - 0.01, pmos.bottom() + 0.01)
+    complement.contact(gate_x, L6)
+    complement.to_rail(x0 + 0.72, N_PAD, 0.0)
+    complement.to_rail(x0 + 0.72, P_PAD, PITCH)
+
+    # Join the NMOS output to the slice's PDCRB tap on L1, and lift the PMOS output to the route
+    route_x = ROUTE_X["PDCRB"]
+    complement.draw.box("metal1", route_x - 0.145, N_PAD - 0.13, route_x + 0.145, L1)
+    complement.via_stack(route_x, P_PAD)
+    complement.draw.rect("metal1", route_x, P_PAD, 0.36, 0.26)
+    return complement.cell
+
+
 def build_inverter(layout, name, in_level, out_level):
     """Minimum inverter in the slice frame, input contacted on in_level, output on out_level."""
     inverter = Slice(layout, name)
@@ -305,9 +326,9 @@ def main():
     print("drawing the line slice")
     slice_cell, ports = build_slice(layout)
     print("drawing the input inverters and the end dummies")
+    complement = build_complement(layout)
     inverters = {
-        "PDCR": build_inverter(layout, "aardec_crpd_inv_pdcr", L6, L1),
-        "G0": build_inverter(layout, "aardec_crpd_inv_g0", L3, L6),
+        "G0": build_inverter(layout, "aardec_crpd_inv_g0", L5, L3),
         "G1": build_inverter(layout, "aardec_crpd_inv_g1", L2, L4),
     }
     dummy_cell = build_dummy(layout)
@@ -343,9 +364,11 @@ def main():
         draw.label("metal2", x, at(k, y), f"L{k}")
 
     # Place the input inverters at the middle of the stack
-    # The PDCR complement sits in line 1's frame and drives PDCRB into that slice's latch gate on L1.
-    # The G1 and G0 complements sit in line 2's frame, with G0B leaving on L6, clear of G1B on L4.
-    placements = [("PDCR", 1, INVERTER_NEAR), ("G1", 2, INVERTER_NEAR), ("G0", 2, INVERTER_FAR)]
+    # The PDCR complement sits in line 1's gap between the latch and the NAND-NOR pair. The G0
+    # complement sits left of line 1's decoder and drives G0B into it on L3, and the G1 complement
+    # sits left of line 2's decoder and drives G1B into it on L4.
+    top.insert(db.CellInstArray(complement.cell_index(), db.Trans(db.Trans.M0, 0, nm(2 * PITCH))))
+    placements = [("G0", 1, INVERTER_NEAR), ("G1", 2, INVERTER_NEAR)]
     for source, k, x0 in placements:
         cell, (in_x, in_level), (out_x, out_level) = inverters[source]
         if k % 2:
@@ -354,10 +377,6 @@ def main():
             trans = db.Trans(nm(x0), nm(k * PITCH))
         top.insert(db.CellInstArray(cell.cell_index(), trans))
         in_y, out_y = at(k, in_level), at(k, out_level)
-        if source == "PDCR":
-            draw.hwire("metal1", x0 + in_x, ports["PDCR"][0], in_y, 0.16, end=0.13)
-            draw.hwire("metal1", x0 + out_x, ports["PDCRB"][0], out_y, 0.16, end=0.13)
-            continue
         output = source + "B"
         draw.hwire("metal1", x0 + in_x, ROUTE_X[source], in_y, 0.16, end=0.13)
         if in_y not in taps[source]:
