@@ -41,14 +41,13 @@ LINE_X = DRIVER_X + 0.66
 ROUTE_X = {"G0": -1.1, "G0B": -0.4, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.9}
 
 # Input inverters left of the decoders, inside the span of the gates that they feed
-INVERTER_NEAR = -1.9
-INVERTER_FAR = -3.1
+INVERTER_X = -1.9
 
-STRAP_X = {"VSS": -4.4, "VDDC": -3.85, "VDD": CS_X + 1.6}
-LEFT, RIGHT = -4.7, CS_X + 1.95
+STRAP_X = {"VSS": -3.85, "VDDC": -3.3, "VDD": CS_X + 1.6}
+LEFT, RIGHT = -4.15, CS_X + 1.95
 VDDC_END, VDD_START = 7.75, 8.05
 PTAP_END = DRIVER_X - 0.32
-NWELL_LEFT = -3.5
+NWELL_LEFT = -2.5
 
 
 class Slice(Cell):
@@ -368,7 +367,7 @@ def main():
     # complement sits left of line 1's decoder and drives G0B into it on L3, and the G1 complement
     # sits left of line 2's decoder and drives G1B into it on L4.
     top.insert(db.CellInstArray(complement.cell_index(), db.Trans(db.Trans.M0, 0, nm(2 * PITCH))))
-    placements = [("G0", 1, INVERTER_NEAR), ("G1", 2, INVERTER_NEAR)]
+    placements = [("G0", 1, INVERTER_X), ("G1", 2, INVERTER_X)]
     for source, k, x0 in placements:
         cell, (in_x, in_level), (out_x, out_level) = inverters[source]
         if k % 2:
