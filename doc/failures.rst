@@ -457,8 +457,9 @@ Routes coupled to each other
   With the routes at a 0.6 um pitch, PDCR and PDCRB carried 5.1 fF each, 1.2 fF of it between
   the two, and the G routes 2.9 to 3.6 fF. The Magic rules of the kit put 0.15 fF/um between
   neighbours at minimum spacing, 0.06 fF/um at 0.5 um and 0.03 fF/um at 1 um (measured on test
-  structures). PDCR now runs 1.5 um from PDCRB and G0B 1.1 um from G1, and the ratio fell from
-  0.727 to 0.705 at tt and from 0.750 to 0.720 at ff.
+  structures). PDCR now runs 1.5 um from PDCRB and G0B 1.1 um from G1. The last widening, from
+  1.1 um to 1.5 um between PDCR and PDCRB, took the ratio from 0.7068 to 0.7046 at tt and from
+  0.7223 to 0.7201 at ff.
 
 D strap beside the X strap
   Moving D's strap from the D pad to the decoder's left edge took only 0.13 fF off X to D. Most
@@ -467,28 +468,31 @@ D strap beside the X strap
   X-D gate pairs and saved 0.03 fF, so it was not kept.
 
 D under the PDCR tap, first form
-  D was first run on L4 from the latch to its gates, with GP on Metal2 at L5. PDCR fell from 4.95
-  to 4.22 fF and the ratio from 0.711 to 0.707 at tt, but it rose from 0.731 to 0.735 at ff, with
-  1.2 fJ more control energy per step, because X to D rose from 0.73 to 0.81 fF. GP carried over
-  on Metal3 gave the same ff ratio (0.735) and 1.55 fF on GP. Neither was kept. D now drops to L4
-  only under the PDCR tap, and X crosses the taps on Metal2, which gave 0.722 at ff.
+  D was first run on L4 from the latch to its gates, with GP on Metal2 at L5 and the G0 complement
+  beside line 1. PDCR fell from 4.95 to 4.22 fF and the ratio from 0.711 to 0.707 at tt, but at
+  ff it rose from 0.731 to 0.735 (0.732 with the G0 complement left in place), with 1.2 fJ more
+  control energy per step, while X to D rose from 0.73 to 0.81 fF. GP carried over on Metal3 gave
+  the same ff ratio (0.735) and 1.55 fF on GP. Neither was kept. D now drops to L4 only under the
+  PDCR tap, and X crosses the taps on Metal2, which gave 0.722 at ff.
 
 PDCR tap nearer the latch
   With PDCR in the near track of the gap and PDCRB in the far one, PDCRB rose to 5.80 fF and the
-  ratio to 0.716 at tt and 0.737 at ff, because the PDCRB tap then ran beside X. PDCRB stays in
-  the near track.
+  ratio to 0.716 at tt and 0.737 at ff, because the PDCRB tap then ran beside X for 1.9 um.
+  PDCRB stays in the near track.
 
 PDCR complement left of the decoder
-  Drawn left of line 1's decoder, the PDCR complement fed the latch gates over two 3.3 um Metal1
-  runs through the decoder, which put 0.2 fF on each of PDCR and PDCRB and coupled PDCR to D. It
-  now sits in line 1's gap with its outputs under the PDCRB route and its gate on the PDCR tap,
-  so PDCR fell to 3.76 fF and PDCRB to 3.60 fF, and the ratio to 0.697 at tt and 0.716 at ff.
+  Drawn left of line 1's decoder, the PDCR complement fed line 1's latch gates over two 3.3 um
+  Metal1 runs through the decoder, beside D's pads and NS. It now sits in line 1's gap with its
+  outputs under the PDCRB route and its gate on the PDCR tap. PDCR fell from 4.25 to 3.76 fF,
+  PDCRB from 4.23 to 3.60 fF, and the ratio from 0.705 to 0.697 at tt and from 0.720 to 0.716 at
+  ff.
 
 Wiring budgets still missed
   The ratio meets the aims at every corner (0.697 to 0.716, and 0.692 to 0.726 at the four
   crossings), but X (2.24 to 2.42 fF), D (2.77 to 2.97 fF), GN (1.64 fF), S (1.26 fF), GP (1.58
   fF), PDCR (3.76 fF), PDCRB (3.60 fF), G0 (3.18 fF) and G1 (3.09 fF) miss their budgets, and
   NN1, NP1 and NS carry 0.16 fF against 0.15 fF. Each shared gate crosses the 2.3 um between the
-  rows, and gate poly over field carries 0.11 fF/um, which is about 0.4 fF of X and of D. The
+  rows, and gate poly over field carries 0.11 fF/um (on a test structure extracted by the same
+  rules), which is about 0.4 fF of X and of D. The
   budgets of X, D and the pre-driver nets need a shorter channel with the tracks outside the
   rows, which this drawing does not have.
