@@ -25,7 +25,7 @@ L1, L2, L3, L4, L5, L6 = LEVELS
 
 # Columns of the slice
 # The decoder and the latch input gate share diffusion on D. The NAND and NOR of X and D share
-# one diffusion (gates X D X D), so X and D each reach their two gates within 1.8 um of the latch.
+# one diffusion (gates X D X D) right of the gap that holds the PDCRB and PDCR routes.
 GATE_X = 4.15           # left edge of the NAND-NOR pair
 SWITCH_GATE_X = 7.0     # GN to S inverter
 DRIVER_X = 8.25         # output inverter
@@ -138,7 +138,7 @@ def build_slice(layout):
 
     # Join D on Metal2: both decoder outputs in the NMOS row, then up the decoder's left edge
     # and over on L6 to the PMOS row
-    # A strap at the D pad ran beside the X strap over the whole channel and took 0.34 fF of X to D.
+    # A strap at the D pad ran beside the X strap over the whole channel, with 0.13 fF more of X to D.
     for x, y in [(0.15, N_PAD), (1.29, N_PAD), (1.29, P_PAD)]:
         slice_.strap_via(x, y)
     draw.box("metal2", 0.05, N_PAD - 0.1, 1.435, N_PAD + 0.1)
@@ -153,7 +153,7 @@ def build_slice(layout):
     draw.vwire("metal2", 1.86, N_PAD, P_PAD)
 
     # Carry X over the PDCR and PDCRB taps on Metal2, then to its gates on L2
-    # On Metal1 it ran beside the PDCRB tap and 1.2 um from D, and took 0.35 fF from each slice's PDCRB.
+    # On Metal1 it ran beside the PDCRB tap, with 0.35 fF between the two in each slice.
     x_track = L2 + 0.2
     x_drop = GATE_X - 0.35
     draw.vwire("metal2", 1.86, x_track, x_track)
@@ -274,17 +274,7 @@ def build_inverter(layout, name, in_level, out_level):
     for y in (N_PAD, P_PAD):
         inverter.strap_via(0.15, y)
     draw.vwire("metal2", 0.15, N_PAD, P_PAD)
-
-    # Join a track next to a pad on Metal1, since a second via would come too close
-    if out_level - N_PAD < 0.5:
-        draw.box("metal1", 0.005, N_PAD, 0.295, out_level)
-    elif P_PAD - out_level < 0.5:
-        draw.box("metal1", 0.005, out_level, 0.295, P_PAD)
-    else:
-        draw.via1(0.15, out_level)
-
-    # Carry the p-implant on to the decoder's, so that no narrow gap is left between them
-    draw.box("psd", -0.18, P_ROW - 0.225, 1.35, P_ROW + 0.525)
+    draw.via1(0.15, out_level)
     return inverter.cell, (gate_x, in_level), (0.15, out_level)
 
 
