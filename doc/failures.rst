@@ -487,12 +487,16 @@ PDCR complement left of the decoder
   PDCRB from 4.23 to 3.60 fF, and the ratio from 0.705 to 0.697 at tt and from 0.720 to 0.716 at
   ff.
 
+Series nodes grown towards the rails
+  The Metal1 that brings NS, NN1 and NP1 up to the minimum area first grew from the pad towards
+  the rail, 0.18 um from it, and each node carried 0.16 fF against 0.15 fF, 0.09 fF of it to the
+  rail. Grown into the channel instead, where no track runs beside it, each carries 0.13 fF.
+
 Wiring budgets still missed
-  The ratio meets the aims at every corner (0.697 to 0.716, and 0.692 to 0.726 at the four
-  crossings), but X (2.24 to 2.42 fF), D (2.77 to 2.97 fF), GN (1.64 fF), S (1.26 fF), GP (1.58
-  fF), PDCR (3.76 fF), PDCRB (3.60 fF), G0 (3.18 fF) and G1 (3.09 fF) miss their budgets, and
-  NN1, NP1 and NS carry 0.16 fF against 0.15 fF. Each shared gate crosses the 2.3 um between the
-  rows, and gate poly over field carries 0.11 fF/um (on a test structure extracted by the same
-  rules), which is about 0.4 fF of X and of D. The
+  The ratio meets the aims at every corner (0.697 to 0.715, and 0.692 to 0.725 at the four
+  crossings), but X (2.25 to 2.42 fF), D (2.78 to 2.97 fF), GN (1.64 fF), S (1.26 fF), GP (1.59
+  fF), PDCR (3.76 fF), PDCRB (3.60 fF), G0 (3.18 fF) and G1 (3.09 fF) miss their budgets. Each
+  shared gate crosses the 2.3 um between the rows, and gate poly over field carries 0.11 fF/um
+  (on a test structure extracted by the same rules), which is about 0.4 fF of X and of D. The
   budgets of X, D and the pre-driver nets need a shorter channel with the tracks outside the
   rows, which this drawing does not have.

@@ -61,9 +61,10 @@ class Slice(Cell):
         self.draw.via(1, x, y)
 
     def series_node(self, x, y, rail_y):
-        """Metal1 over a series node, up to the minimum area, grown towards its rail."""
-        inner = y - 0.13 if rail_y > y else y + 0.13
-        outer = rail_y - 0.35 if rail_y > y else rail_y + 0.35
+        """Metal1 over a series node, up to the minimum area, grown away from its rail."""
+        # Grown towards the rail, each series node carried 0.16 fF against its budget of 0.15 fF.
+        outer = y + 0.13 if rail_y > y else y - 0.13
+        inner = outer - 0.375 if rail_y > y else outer + 0.375
         self.draw.box("metal1", x - 0.12, inner, x + 0.12, outer)
 
 
