@@ -24,7 +24,7 @@ xload_a3 a3 vrows 0 aardec_pdl_load n=64
 * Conventional peer of pair 0
 * Its nets carry the capacitance of the matching extracted nets of the drawn aardec_crpd, taken
 * from the predecoder bench's harness.
-xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.73f cdecode=2.88f
+xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.58f cdecode=2.90f
 cp0 p0 0 0.86f
 cp1 p1 0 0.87f
 cp2 p2 0 0.87f

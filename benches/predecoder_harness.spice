@@ -33,9 +33,9 @@ xlr3 l3 vrows 0 aardec_pdl_load n=64
 * (signoff extract signoff/aardec_crpd.toml aardec_crpd), lumped to ground: inputs as the core's
 * G0 and G1 routes, complements as G0B and G1B, decode outputs as D, and outputs as L up to
 * the line load.
-cg0p g0p 0 3.18f
-cg1p g1p 0 3.09f
-xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.73f cdecode=2.88f
+cg0p g0p 0 2.85f
+cg1p g1p 0 2.94f
+xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.58f cdecode=2.90f
 cp0 p0 0 0.86f
 cp1 p1 0 0.87f
 cp2 p2 0 0.87f

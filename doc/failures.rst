@@ -492,10 +492,17 @@ Series nodes grown towards the rails
   the rail, 0.18 um from it, and each node carried 0.16 fF against 0.15 fF, 0.09 fF of it to the
   rail. Grown into the channel instead, where no track runs beside it, each carries 0.13 fF.
 
+G0 tap between the G1 complement's tracks
+  In line 2's frame, the G1 complement's input ran on L2 and its output on L4, either side of the
+  line's G0 tap on L3 for 1.5 um, and G0 carried 3.18 fF and G1 3.09 fF. The input now comes in
+  just above the NMOS row, where its tap's Metal2 lies along the track to clear D's Metal2, and
+  the output runs between L5 and L6 and drops to the line's G1B tap. G0 now carries 2.85 fF, G1
+  2.94 fF and G1B 2.58 fF, and D of line 2 rose from 2.97 to 3.05 fF.
+
 Wiring budgets still missed
-  The ratio meets the aims at every corner (0.697 to 0.715, and 0.692 to 0.725 at the four
-  crossings), but X (2.25 to 2.42 fF), D (2.78 to 2.97 fF), GN (1.64 fF), S (1.26 fF), GP (1.59
-  fF), PDCR (3.76 fF), PDCRB (3.60 fF), G0 (3.18 fF) and G1 (3.09 fF) miss their budgets. Each
+  The ratio meets the aims at every corner (0.697 to 0.715, and 0.691 to 0.725 at the four
+  crossings), but X (2.25 to 2.42 fF), D (2.78 to 3.05 fF), GN (1.64 fF), S (1.26 fF), GP (1.59
+  fF), PDCR (3.76 fF) and PDCRB (3.60 fF) miss their budgets. Each
   shared gate crosses the 2.3 um between the rows, and gate poly over field carries 0.11 fF/um
   (on a test structure extracted by the same rules), which is about 0.4 fF of X and of D. The
   budgets of X, D and the pre-driver nets need a shorter channel with the tracks outside the

@@ -41,7 +41,11 @@ LINE_X = DRIVER_X + 0.66
 ROUTE_X = {"G0": -1.1, "G0B": -0.4, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.9}
 
 # Input inverters left of the decoders, inside the span of the gates that they feed
+# The G1 complement takes its input just above the NMOS row and gives G1B on a track between L5
+# and L6, since on L2 and L4 they ran either side of line 2's G0 tap on L3.
 INVERTER_X = -1.9
+G1_IN = L1 + 0.1
+G1_OUT = L5 - 0.1
 
 STRAP_X = {"VSS": -3.85, "VDDC": -3.3, "VDD": CS_X + 1.6}
 LEFT, RIGHT = -4.15, CS_X + 1.95
@@ -279,6 +283,17 @@ def build_inverter(layout, name, in_level, out_level):
     return inverter.cell, (gate_x, in_level), (0.15, out_level)
 
 
+def low_tap(draw, x, y):
+    """Metal1 up to a Metal3 route, with the Metal2 landing laid along the track.
+
+    An upright landing would come within 0.21 um of D's Metal2 in the NMOS row."""
+    draw.via(1, x, y)
+    draw.via(2, x, y)
+    draw.rect("metal1", x, y, 0.29, 0.21)
+    draw.box("metal2", x - 0.145, y - 0.145, x + 0.355, y + 0.145)
+    draw.rect("metal3", x, y, 0.21, 0.29)
+
+
 # End dummies, so that the outer slices see the same neighbours as the inner ones
 
 def build_dummy(layout):
@@ -319,7 +334,7 @@ def main():
     complement = build_complement(layout)
     inverters = {
         "G0": build_inverter(layout, "aardec_crpd_inv_g0", L5, L3),
-        "G1": build_inverter(layout, "aardec_crpd_inv_g1", L2, L4),
+        "G1": build_inverter(layout, "aardec_crpd_inv_g1", G1_IN, G1_OUT),
     }
     dummy_cell = build_dummy(layout)
 
@@ -356,7 +371,7 @@ def main():
     # Place the input inverters at the middle of the stack
     # The PDCR complement sits in line 1's gap between the latch and the NAND-NOR pair. The G0
     # complement sits left of line 1's decoder and drives G0B into it on L3, and the G1 complement
-    # sits left of line 2's decoder and drives G1B into it on L4.
+    # sits left of line 2's decoder and drives G1B down into its L4 tap.
     top.insert(db.CellInstArray(complement.cell_index(), db.Trans(db.Trans.M0, 0, nm(2 * PITCH))))
     placements = [("G0", 1, INVERTER_X), ("G1", 2, INVERTER_X)]
     for source, k, x0 in placements:
@@ -369,11 +384,17 @@ def main():
         in_y, out_y = at(k, in_level), at(k, out_level)
         output = source + "B"
         draw.hwire("metal1", x0 + in_x, ROUTE_X[source], in_y, 0.16, end=0.13)
-        if in_y not in taps[source]:
+        if in_level == G1_IN:
+            low_tap(draw, ROUTE_X[source], in_y)
+            taps[source].append(in_y)
+        elif in_y not in taps[source]:
             draw.via12(ROUTE_X[source], in_y)
             taps[source].append(in_y)
-        draw.hwire("metal1", x0 + out_x, ROUTE_X[output], out_y, 0.16, end=0.13)
-        if out_y not in taps[output]:
+        draw.hwire("metal1", x0 + out_x, ROUTE_X[output], out_y, 0.16, end=0.145)
+        if out_level == G1_OUT:
+            route_x = ROUTE_X[output]
+            draw.box("metal1", route_x - 0.145, at(k, L4), route_x + 0.145, out_y + 0.08)
+        elif out_y not in taps[output]:
             draw.via12(ROUTE_X[output], out_y)
             taps[output].append(out_y)
 
