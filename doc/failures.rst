@@ -447,11 +447,12 @@ with the peer's copies taken from the same extraction. The drawing steps are rec
 
 Layout rule misses while the core was redrawn
   The first runs failed DRC five times. The p-implant of an input inverter ended 0.07 um from
-  the decoder's (pSD.b, 0.31 um), so the inverter's implant now runs on to the decoder's. A via
-  from an inverter's output to a track just above or below its pad came 0.21 um from the pad's
-  via (V1.b, 0.22 um), so such a track now joins the pad on Metal1. The PDCRB tap's Metal2 came
-  within 0.21 um of the X landing, and Metal1 and Metal3 corners of the D and GP routing left
-  notches. The taps, landings and corners were moved or filled.
+  the decoder's (pSD.b, 0.31 um), and a via from an inverter's output to a track just above or
+  below its pad came 0.21 um from the pad's via (V1.b, 0.22 um). The implant was carried on to
+  the decoder's and such a track joined the pad on Metal1, until the inverters moved 0.6 um
+  further left and their outputs to other levels. The PDCRB tap's Metal2 came within 0.21 um of
+  the X landing, and Metal1 and Metal3 corners of the D and GP routing left notches. The taps,
+  landings and corners were moved or filled.
 
 Routes coupled to each other
   With the routes at a 0.6 um pitch, PDCR and PDCRB carried 5.1 fF each, 1.2 fF of it between
@@ -502,8 +503,9 @@ G0 tap between the G1 complement's tracks
 Wiring budgets still missed
   The ratio meets the aims at every corner (0.697 to 0.715, and 0.691 to 0.725 at the four
   crossings), but X (2.25 to 2.42 fF), D (2.78 to 3.05 fF), GN (1.64 fF), S (1.26 fF), GP (1.59
-  fF), PDCR (3.76 fF) and PDCRB (3.60 fF) miss their budgets. Each
-  shared gate crosses the 2.3 um between the rows, and gate poly over field carries 0.11 fF/um
-  (on a test structure extracted by the same rules), which is about 0.4 fF of X and of D. The
-  budgets of X, D and the pre-driver nets need a shorter channel with the tracks outside the
-  rows, which this drawing does not have.
+  fF), PDCR (3.76 fF) and PDCRB (3.60 fF) miss their budgets. Each shared gate crosses the 2.3 um
+  between the rows, and gate poly over field carries 0.11 fF/um (on a test structure extracted by
+  the same rules), which is about 0.4 fF of X and of D. The budgets of X, D and the pre-driver
+  nets need a shorter channel with the tracks outside the rows, which this drawing does not have.
+  From their taps beside the latch, PDCR keeps 0.69 fF of coupling to D and 0.57 fF to X, and
+  PDCRB 1.29 fF to X, summed over the four lines.
