@@ -25,10 +25,10 @@ xload_a3 a3 vrows 0 aardec_pdl_load n=64
 * Its nets carry the capacitance of the matching extracted nets of the drawn aardec_crpd, taken
 * from the predecoder bench's harness.
 xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.58f cdecode=2.90f
-cp0 p0 0 0.86f
-cp1 p1 0 0.87f
-cp2 p2 0 0.87f
-cp3 p3 0 0.86f
+cp0 p0 0 0.90f
+cp1 p1 0 0.90f
+cp2 p2 0 0.90f
+cp3 p3 0 0.90f
 * n=64, because each line feeds 64 of the 256 row decoders
 xload_p0 p0 vrows 0 aardec_pdl_load n=64
 xload_p1 p1 vrows 0 aardec_pdl_load n=64

@@ -36,10 +36,10 @@ xlr3 l3 vrows 0 aardec_pdl_load n=64
 cg0p g0p 0 2.85f
 cg1p g1p 0 2.94f
 xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.58f cdecode=2.90f
-cp0 p0 0 0.86f
-cp1 p1 0 0.87f
-cp2 p2 0 0.87f
-cp3 p3 0 0.86f
+cp0 p0 0 0.90f
+cp1 p1 0 0.90f
+cp2 p2 0 0.90f
+cp3 p3 0 0.90f
 xlp0 p0 vrows 0 aardec_pdl_load n=64
 xlp1 p1 vrows 0 aardec_pdl_load n=64
 xlp2 p2 vrows 0 aardec_pdl_load n=64

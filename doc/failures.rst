@@ -500,10 +500,16 @@ G0 tap between the G1 complement's tracks
   the output runs between L5 and L6 and drops to the line's G1B tap. G0 now carries 2.85 fF, G1
   2.94 fF and G1B 2.58 fF, and D of line 2 rose from 2.97 to 3.05 fF.
 
+S beside GN
+  S left its inverter on Metal1 at L3 and ran beside GN on L2 for 1.2 um, and carried 1.26 fF,
+  0.39 fF of it to GN. It now stays on Metal2 up to the line strap and drops to Metal1 there. S
+  carries 1.19 fF and GN 1.56 fF, and the ratio fell from 0.6968 to 0.6944 at tt and from 0.7150
+  to 0.7123 at ff.
+
 Wiring budgets still missed
-  The ratio meets the aims at every corner (0.697 to 0.715, and 0.691 to 0.725 at the four
-  crossings), but X (2.25 to 2.42 fF), D (2.78 to 3.05 fF), GN (1.64 fF), S (1.26 fF), GP (1.59
-  fF), PDCR (3.76 fF) and PDCRB (3.60 fF) miss their budgets. Each shared gate crosses the 2.3 um
+  The ratio meets the aims at every corner (0.694 to 0.712, and 0.689 to 0.722 at the four
+  crossings), but X (2.25 to 2.42 fF), D (2.78 to 3.05 fF), GN (1.56 fF), GP (1.58 fF), PDCR
+  (3.76 fF) and PDCRB (3.60 fF) miss their budgets. Each shared gate crosses the 2.3 um
   between the rows, and gate poly over field carries 0.11 fF/um (on a test structure extracted by
   the same rules), which is about 0.4 fF of X and of D. The budgets of X, D and the pre-driver
   nets need a shorter channel with the tracks outside the rows, which this drawing does not have.

@@ -210,13 +210,16 @@ def build_slice(layout):
     draw.hwire("metal1", gn_p, n["MNL"].gate_x(), L2, 0.16, end=0.13)
 
     # Join S between the inverter's outputs and run it on L3 to the share switch
+    # S stays on Metal2 up to the line strap, since on Metal1 it ran beside GN on L2 for 1.2 um.
     s_n, s_p = n["MNS"].pad_x(1), p["MPS"].x + 0.84
+    s_drop = LINE_X - 0.46
     slice_.strap_via(s_n, N_PAD)
     slice_.strap_via(s_p, P_PAD)
     draw.vwire("metal2", s_n, N_PAD, P_PAD)
     draw.box("metal2", s_n - 0.1, P_PAD - 0.105, s_p + 0.145, P_PAD + 0.105)
-    draw.via1(s_n, L3)
-    draw.hwire("metal1", s_n, n["MSN"].gate_x(), L3, 0.16, end=0.13)
+    draw.hwire("metal2", s_n, s_drop, L3)
+    draw.via1(s_drop, L3)
+    draw.hwire("metal1", s_drop, n["MSN"].gate_x(), L3, 0.16, end=0.13)
 
     # Join the output inverter and the switch on the line
     line_y = N_ROW + 0.3
