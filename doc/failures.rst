@@ -435,3 +435,83 @@ Figures looked for in the wrong log
   the simulator's output, and for the model's energies in the sign-off's `spec/values.csv`, which
   holds only figures that a row judges. The script now reads each run folder's `post.log` and,
   for a command bench, `command.log`.
+
+
+Core redrawn to its budgets
+---------------------------
+
+Figures in this section come from the extracted core (`signoff extract signoff/aardec_crpd.toml
+aardec_crpd`, `python3 benches/net_table.py` and `signoff sim signoff/aardec_crpd.toml predecoder`),
+with the peer's copies taken from the same extraction. The drawing steps are recorded in
+``doc/runs/recycling_layout.txt``.
+
+Layout rule misses while the core was redrawn
+  The first runs failed DRC five times. The p-implant of an input inverter ended 0.07 um from
+  the decoder's (pSD.b, 0.31 um), and a via from an inverter's output to a track just above or
+  below its pad came 0.21 um from the pad's via (V1.b, 0.22 um). The implant was carried on to
+  the decoder's and such a track joined the pad on Metal1, until the inverters moved 0.6 um
+  further left and their outputs to other levels. The PDCRB tap's Metal2 came within 0.21 um of
+  the X landing, and Metal1 and Metal3 corners of the D and GP routing left notches. The taps,
+  landings and corners were moved or filled.
+
+Routes coupled to each other
+  With the routes at a 0.6 um pitch, PDCR and PDCRB carried 5.1 fF each, 1.2 fF of it between
+  the two, and the G routes 2.9 to 3.6 fF. The Magic rules of the kit put 0.15 fF/um between
+  neighbours at minimum spacing, 0.06 fF/um at 0.5 um and 0.03 fF/um at 1 um (measured on test
+  structures). PDCR now runs 1.5 um from PDCRB and G0B 1.1 um from G1. The last widening, from
+  1.1 um to 1.5 um between PDCR and PDCRB, took the ratio from 0.7068 to 0.7046 at tt and from
+  0.7223 to 0.7201 at ff.
+
+D strap beside the X strap
+  Moving D's strap from the D pad to the decoder's left edge took only 0.13 fF off X to D. Most
+  of the rest lies between the two halves of the latch input gate and the interleaved gates of
+  the NAND-NOR pair. A scratch drawing with the NAND 0.9 um from the NOR removed one of the three
+  X-D gate pairs and saved 0.03 fF, so it was not kept.
+
+D under the PDCR tap, first form
+  D was first run on L4 from the latch to its gates, with GP on Metal2 at L5 and the G0 complement
+  beside line 1. PDCR fell from 4.95 to 4.22 fF and the ratio from 0.711 to 0.707 at tt, but at
+  ff it rose from 0.731 to 0.735 (0.732 with the G0 complement left in place), with 1.2 fJ more
+  control energy per step, while X to D rose from 0.73 to 0.81 fF. GP carried over on Metal3 gave
+  the same ff ratio (0.735) and 1.55 fF on GP. Neither was kept. D now drops to L4 only under the
+  PDCR tap, and X crosses the taps on Metal2, which gave 0.722 at ff.
+
+PDCR tap nearer the latch
+  With PDCR in the near track of the gap and PDCRB in the far one, PDCRB rose to 5.80 fF and the
+  ratio to 0.716 at tt and 0.737 at ff, because the PDCRB tap then ran beside X for 1.9 um.
+  PDCRB stays in the near track.
+
+PDCR complement left of the decoder
+  Drawn left of line 1's decoder, the PDCR complement fed line 1's latch gates over two 3.3 um
+  Metal1 runs through the decoder, beside D's pads and NS. It now sits in line 1's gap with its
+  outputs under the PDCRB route and its gate on the PDCR tap. PDCR fell from 4.25 to 3.76 fF,
+  PDCRB from 4.23 to 3.60 fF, and the ratio from 0.705 to 0.697 at tt and from 0.720 to 0.716 at
+  ff.
+
+Series nodes grown towards the rails
+  The Metal1 that brings NS, NN1 and NP1 up to the minimum area first grew from the pad towards
+  the rail, 0.18 um from it, and each node carried 0.16 fF against 0.15 fF, 0.09 fF of it to the
+  rail. Grown into the channel instead, where no track runs beside it, each carries 0.13 fF.
+
+G0 tap between the G1 complement's tracks
+  In line 2's frame, the G1 complement's input ran on L2 and its output on L4, either side of the
+  line's G0 tap on L3 for 1.5 um, and G0 carried 3.18 fF and G1 3.09 fF. The input now comes in
+  just above the NMOS row, where its tap's Metal2 lies along the track to clear D's Metal2, and
+  the output runs between L5 and L6 and drops to the line's G1B tap. G0 now carries 2.85 fF, G1
+  2.94 fF and G1B 2.58 fF, and D of line 2 rose from 2.97 to 3.05 fF.
+
+S beside GN
+  S left its inverter on Metal1 at L3 and ran beside GN on L2 for 1.2 um, and carried 1.26 fF,
+  0.39 fF of it to GN. It now stays on Metal2 up to the line strap and drops to Metal1 there. S
+  carries 1.19 fF and GN 1.56 fF, and the ratio fell from 0.6968 to 0.6944 at tt and from 0.7150
+  to 0.7123 at ff.
+
+Wiring budgets still missed
+  The ratio meets the aims at every corner (0.694 to 0.712, and 0.689 to 0.722 at the four
+  crossings), but X (2.25 to 2.42 fF), D (2.78 to 3.05 fF), GN (1.56 fF), GP (1.58 fF), PDCR
+  (3.76 fF) and PDCRB (3.60 fF) miss their budgets. Each shared gate crosses the 2.3 um
+  between the rows, and gate poly over field carries 0.11 fF/um (on a test structure extracted by
+  the same rules), which is about 0.4 fF of X and of D. The budgets of X, D and the pre-driver
+  nets need a shorter channel with the tracks outside the rows, which this drawing does not have.
+  From their taps beside the latch, PDCR keeps 0.69 fF of coupling to D and 0.57 fF to X, and
+  PDCRB 1.29 fF to X, summed over the four lines.

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aardec_layout import END, Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
+from aardec_layout import Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
 
 # Share switch, kept equal to wsw and lsw of spice/aardec_crd.spice
 SHARE_W = 1.05
@@ -23,51 +23,92 @@ LEVELS = [1.0, 1.4, 1.8, 2.2, 2.6, 3.0]
 NWELL_Y = P_ROW - 0.31
 L1, L2, L3, L4, L5, L6 = LEVELS
 
-# Vertical buses on Metal3 left of the slices, with no address beside its complement and
-# PDCR apart from PDCRB
-# They are 1 um apart, because at the minimum pitch each one coupled about 2.7 fF to its neighbour.
-BUS_X = {"PDCR": -0.55, "G1": -1.55, "G0": -2.55, "PDCRB": -3.55, "G1B": -4.55, "G0B": -5.55}
-DRIVER_X = 6.42
-CS_X = 8.32
-STRAP_X = {"VSS": -6.2, "VDDC": -6.75, "VDD": 8.95}
-LEFT, RIGHT = -7.0, 9.25
-VDDC_END, VDD_START = 6.0, 6.3
-PTAP_END = 6.1
+# Columns of the slice
+# The decoder and the latch input gate share diffusion on D. The NAND and NOR of X and D share
+# one diffusion (gates X D X D) right of the gap that holds the PDCRB and PDCR routes.
+GATE_X = 4.15           # left edge of the NAND-NOR pair
+SWITCH_GATE_X = 7.0     # GN to S inverter
+DRIVER_X = 8.25         # output inverter
+SHARE_X = DRIVER_X + 1.02
+CS_X = SHARE_X + 0.88
+LINE_X = DRIVER_X + 0.66
+
+# Vertical routes on Metal3, each over the column of gates that it feeds
+# G0 and G0B feed the first decoder input of alternate slices and run side by side over the middle
+# slices, G1 and G1B feed the second input and share one track split at the G1 inverter.
+# PDCR and PDCRB run between the latch and the NAND-NOR pair, 1.5 um apart, because at 0.6 um
+# they coupled 1.2 fF to each other.
+ROUTE_X = {"G0": -1.1, "G0B": -0.4, "G1": 0.7, "G1B": 0.7, "PDCRB": 2.4, "PDCR": 3.9}
+
+# Input inverters left of the decoders, inside the span of the gates that they feed
+# The G1 complement takes its input just above the NMOS row and gives G1B on a track between L5
+# and L6, since on L2 and L4 they ran either side of line 2's G0 tap on L3.
+INVERTER_X = -1.9
+G1_IN = L1 + 0.1
+G1_OUT = L5 - 0.1
+
+STRAP_X = {"VSS": -3.85, "VDDC": -3.3, "VDD": CS_X + 1.6}
+LEFT, RIGHT = -4.15, CS_X + 1.95
+VDDC_END, VDD_START = 7.75, 8.05
+PTAP_END = DRIVER_X - 0.32
+NWELL_LEFT = -2.5
+
+
+class Slice(Cell):
+    def via_stack(self, x, y):
+        """Metal1 landing up to a Metal3 route."""
+        self.draw.via12(x, y)
+
+    def strap_via(self, x, y):
+        """Via1 on a diffusion pad, with a Metal1 landing wide enough for the via."""
+        self.draw.rect("metal1", x, y, 0.35, 0.26)
+        self.draw.via(1, x, y)
+
+    def series_node(self, x, y, rail_y):
+        """Metal1 over a series node, up to the minimum area, grown away from its rail."""
+        # Grown towards the rail, each series node carried 0.16 fF against its budget of 0.15 fF.
+        outer = y + 0.13 if rail_y > y else y - 0.13
+        inner = outer - 0.375 if rail_y > y else outer + 0.375
+        self.draw.box("metal1", x - 0.12, inner, x + 0.12, outer)
+
 
 # Line slice
 
 def build_slice(layout):
     """One line driver with its decoder, drawn once and placed four times."""
-    slice_ = Cell(layout, "aardec_crpd_slice")
+    slice_ = Slice(layout, "aardec_crpd_slice")
     draw = slice_.draw
 
     # Place the columns
-    # The decoder and the latch input gate share diffusion on D, then come the GN NOR2 with the
-    # switch-gate inverter, the GP NAND2, the output inverter and the share switch.
     n, p = {}, {}
-    for name, x in [("MNA", 0.0), ("MNB", 0.57), ("MTN", 1.14), ("MNN2", 2.22), ("MNN1", 2.79),
-                    ("MNS", 3.36), ("MNP1", 4.56), ("MNP2", 5.13)]:
+    for name, x in [("MNA", 0.0), ("MNB", 0.57), ("MTN", 1.14)]:
         n[name] = slice_.place(Device("nmos", x), N_ROW)
-    for name, x in [("MPA", 0.0), ("MPB", 0.57), ("MTP", 1.14), ("MPN2", 2.22), ("MPN1", 2.79),
-                    ("MPP1", 4.56), ("MPP2", 5.13)]:
+    for name, x in [("MPA", 0.0), ("MPB", 0.57), ("MTP", 1.14)]:
         p[name] = slice_.place(Device("pmos", x), P_ROW)
-    p["MPS"] = slice_.place(Device("pmos", 3.36, l=0.25), P_ROW)
+    for index, (lower, upper) in enumerate([("MNP1", "MPP1"), ("MNP2", "MPP2"), ("MNN1", "MPN1"), ("MNN2", "MPN2")]):
+        x = GATE_X + 0.57 * index
+        n[lower] = slice_.place(Device("nmos", x), N_ROW)
+        p[upper] = slice_.place(Device("pmos", x), P_ROW)
+    n["MNS"] = slice_.place(Device("nmos", SWITCH_GATE_X), N_ROW)
+    p["MPS"] = slice_.place(Device("pmos", SWITCH_GATE_X, l=0.25), P_ROW)
     n["MNL"] = slice_.place(Device("nmos", DRIVER_X, w=0.6), N_ROW)
-    n["MSN"] = slice_.place(Device("nmos", DRIVER_X + 1.02, w=SHARE_W, l=SHARE_L), N_ROW)
+    n["MSN"] = slice_.place(Device("nmos", SHARE_X, w=SHARE_W, l=SHARE_L), N_ROW)
     p["MPL"] = slice_.place(Device("pmos", DRIVER_X, w=1.2, ng=2), PITCH - 0.45 - 0.6)
 
     # Draw the rails, the substrate ties and the n-well
     slice_.rail(0.0, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
     slice_.rail(PITCH, LEFT, VDDC_END)
     slice_.rail(PITCH, VDD_START, RIGHT, ntap=(DRIVER_X + 1.63, DRIVER_X + 2.33))
-    draw.box("nwell", -0.45, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
+    draw.box("nwell", NWELL_LEFT, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
 
     # Merge the p-implant of the output inverter with the PMOS row and with its mirror
-    draw.box("psd", 6.0, P_ROW - 0.225, DRIVER_X + 1.5, PITCH + 0.3)
+    draw.box("psd", SWITCH_GATE_X + 0.5, P_ROW - 0.225, DRIVER_X + 1.5, PITCH + 0.3)
 
     # Run shared gates straight through the channel, each to its contact level
-    shared = [("MNA", "MPA", L3), ("MNB", "MPB", L4), ("MNN2", "MPN2", L5), ("MNN1", "MPN1", L2),
-              ("MNS", "MPS", L4), ("MNP1", "MPP1", L2), ("MNP2", "MPP2", L5)]
+    # X takes its gates on L2 and D on L5, with nothing between them in the pair.
+    shared = [("MNA", "MPA", L3), ("MNB", "MPB", L4),
+              ("MNP1", "MPP1", L2), ("MNP2", "MPP2", L5), ("MNN1", "MPN1", L2), ("MNN2", "MPN2", L5),
+              ("MNS", "MPS", L2)]
     for lower, upper, level in shared:
         x = n[lower].gate_x()
         slice_.poly(x, n[lower].top() - 0.01, p[upper].bottom() + 0.01)
@@ -84,88 +125,111 @@ def build_slice(layout):
     for finger in range(2):
         slice_.poly(mpl.gate_x(finger), L5, mpl.bottom() + 0.01)
     draw.box("gatpoly", mpl.gate_x(0) - 0.065, L5 - 0.15, mpl.gate_x(1) + 0.065, L5 + 0.15)
-    slice_.contact(mpl.pad_x(1), L5)
+    slice_.contact(mpl.gate_x(0), L5)
 
     # Tie sources to the rails
-    for x in [0.72, 2.37, 3.51, 5.85, n["MNL"].pad_x(0)]:
+    pads = [GATE_X + 0.15 + 0.57 * index for index in range(5)]
+    for x in [0.72, pads[2], pads[4], n["MNS"].pad_x(0), n["MNL"].pad_x(0)]:
         slice_.to_rail(x, N_PAD, 0.0)
-    for x in [0.15, 3.51, 4.71, 5.85]:
+    for x in [0.15, pads[0], pads[2], p["MPS"].x + 0.15]:
         slice_.to_rail(x, P_PAD, PITCH)
     for x in [mpl.pad_x(0), mpl.pad_x(2)]:
         slice_.to_rail(x, P_ROW, PITCH)
 
-    # Land the Metal2 straps on the diffusion contacts
-    # GN leaves the PMOS row beside the X strap, so its landing is narrow and tall.
-    n_straps = [0.15, 1.29, 1.86, 2.94, 4.08, 4.71]
-    p_straps = [1.29, 1.86, 4.2, 5.28]
-    for x in n_straps:
-        draw.rect("metal1", x, N_PAD, 0.35, 0.26)
-        draw.via(1, x, N_PAD)
-    for x in p_straps:
-        draw.rect("metal1", x, P_PAD, 0.35, 0.26)
-        draw.via(1, x, P_PAD)
-    draw.rect("metal1", 2.37, P_PAD, 0.29, 0.32)
-    draw.via(1, 2.37, P_PAD)
+    # Cover the series nodes NS, NP1 and NN1
+    slice_.series_node(0.72, P_PAD, PITCH)
+    slice_.series_node(pads[1], N_PAD, 0.0)
+    slice_.series_node(pads[3], P_PAD, PITCH)
 
-    # Cover the series nodes with enough Metal1
-    draw.rect("metal1", 2.94, P_PAD, 0.30, 0.32)
-    draw.box("metal1", 0.54, P_PAD - 0.10, 0.90, P_PAD + 0.16)
-    draw.box("metal1", 5.10, N_PAD - 0.13, 5.46, N_PAD + 0.13)
+    # Join D on Metal2: both decoder outputs in the NMOS row, then up the decoder's left edge
+    # and over on L6 to the PMOS row
+    # A strap at the D pad ran beside the X strap over the whole channel, with 0.13 fF more of X to D.
+    for x, y in [(0.15, N_PAD), (1.29, N_PAD), (1.29, P_PAD)]:
+        slice_.strap_via(x, y)
+    draw.box("metal2", 0.05, N_PAD - 0.1, 1.435, N_PAD + 0.1)
+    draw.box("metal2", 0.05, N_PAD - 0.145, 0.25, L6 + 0.1)
+    draw.box("metal2", 0.05, L6 - 0.1, 1.39, L6 + 0.1)
+    draw.vwire("metal2", 1.29, L5, P_PAD)
+    draw.box("metal2", 1.145, L5, 1.435, L6)
 
-    # Draw the straps, each down or up to the track it joins
-    straps = [
-        (1.29, N_PAD, P_PAD), (1.86, N_PAD, P_PAD), (2.37, P_PAD, L4),
-        (2.94, N_PAD, L4), (4.08, N_PAD, L3), (4.2, P_PAD, L3), (4.71, N_PAD, L4), (5.28, P_PAD, L4),
-    ]
-    for x, y1, y2 in straps:
-        draw.vwire("metal2", x, y1, y2)
-        if x not in (1.29, 1.86, 4.08, 4.2):
-            draw.via1(x, y2)
+    # Join X on Metal2 between the two halves of the latch input gate
+    for y in (N_PAD, P_PAD):
+        slice_.strap_via(1.86, y)
+    draw.vwire("metal2", 1.86, N_PAD, P_PAD)
 
-    # Join the decoder's NMOS output to D in its own row, away from the PDCR feed over the channel
-    draw.hwire("metal2", 0.15, 1.29, N_PAD)
+    # Carry X over the PDCR and PDCRB taps on Metal2, then to its gates on L2
+    # On Metal1 it ran beside the PDCRB tap, with 0.35 fF between the two in each slice.
+    x_track = L2 + 0.2
+    x_drop = GATE_X - 0.35
+    draw.vwire("metal2", 1.86, x_track, x_track)
+    draw.hwire("metal2", 1.86, x_drop, x_track)
+    draw.via1(x_drop, x_track)
+    draw.box("metal1", x_drop - 0.145, L2 - 0.08, x_drop + 0.145, x_track + 0.105)
+    draw.hwire("metal1", x_drop, n["MNN1"].gate_x(), L2, 0.16, end=0.145)
 
-    # Drop the full straps to their tracks
+    # Run D to its gates on L5, dropping to L4 under the PDCR tap on L6
+    d_down, d_up = 1.515, ROUTE_X["PDCR"] + 0.45
     draw.via1(1.29, L5)
-    draw.via1(1.86, L2)
+    draw.hwire("metal1", 1.29, d_down, L5, 0.16, end=0.08)
+    draw.vwire("metal1", d_down, L4, L5, 0.16, end=0.08)
+    draw.hwire("metal1", d_down, d_up, L4, 0.16, end=0.08)
+    draw.vwire("metal1", d_up, L4, L5, 0.16, end=0.08)
+    draw.hwire("metal1", d_up, n["MNN2"].gate_x(), L5, 0.16, end=0.13)
 
-    # Draw the Metal1 tracks in the channel
-    gn_x = DRIVER_X - 0.36
-    s_x = n["MSN"].gate_x() - 0.355
-    tracks = [
-        ("D", L5, 1.29, n["MNP2"].gate_x()), ("X", L2, 1.86, n["MNP1"].gate_x()),
-        ("GN", L4, 2.37, n["MNS"].gate_x()), ("GN", L2, gn_x, n["MNL"].gate_x()),
-        ("S", L3, s_x, n["MSN"].gate_x()), ("GP", L4, 4.71, mpl.pad_x(1)),
-    ]
-    for _, y, x1, x2 in tracks:
-        draw.hwire("metal1", x1, x2, y, 0.16, end=0.13)
+    # Tap PDCRB and PDCR for their routes
+    for name, level in [("PDCRB", L1), ("PDCR", L6)]:
+        draw.hwire("metal1", n["MTN"].gate_x(), ROUTE_X[name], level, 0.16, end=0.13)
+        slice_.via_stack(ROUTE_X[name], level)
 
-    # Run GN and S to the output NMOS and the switch on Metal3
-    # On Metal1 they ran beside X and GP over 2 um, and their coupling was a third of each net.
-    # The two halves of S overlap on Metal2 and leave on one Via2.
-    draw.via(2, 2.94, L1)
-    s_y = L3 + 0.2
-    draw.box("metal3", 2.795, L1 - 0.1, gn_x + 0.105, L1 + 0.1)
-    draw.box("metal3", gn_x - 0.105, L1 - 0.1, gn_x + 0.105, L2 + 0.145)
-    draw.via12(gn_x, L2)
-    draw.via(2, 4.2, s_y)
-    draw.box("metal3", 4.055, s_y - 0.1, s_x + 0.105, s_y + 0.1)
-    draw.box("metal3", s_x - 0.105, L3 - 0.145, s_x + 0.105, s_y + 0.1)
-    draw.via12(s_x, L3)
+    # Take GP from the NAND's NMOS output up to its PMOS output and over the pair on Metal2
+    # The bend at L4 keeps the strap clear of the PDCR tap, and Metal2 keeps GP off the D track.
+    gp_n, gp_p = pads[0], pads[1]
+    gp_via = pads[4] - 0.48
+    gp_bend = n["MNN2"].gate_x() + 0.405
+    slice_.strap_via(gp_n, N_PAD)
+    slice_.strap_via(gp_p, P_PAD)
+    draw.vwire("metal2", gp_n, N_PAD, L4)
+    draw.hwire("metal2", gp_n, gp_via, L4)
+    draw.vwire("metal2", gp_p, L4, P_PAD)
 
-    # Raise GP to its contact
-    draw.vwire("metal1", mpl.pad_x(1), L4, L5, 0.16, end=0.08)
+    # Run GP on to the output PMOS on L5, where its fingers meet, away from GN on L2 and S on L3
+    draw.via1(gp_via, L4)
+    draw.hwire("metal1", gp_via, gp_bend, L4, 0.16, end=0.08)
+    draw.vwire("metal1", gp_bend, L4, L5, 0.16, end=0.08)
+    draw.hwire("metal1", gp_bend, mpl.gate_x(0), L5, 0.16, end=0.08)
+
+    # Take GN from the NOR's NMOS output to its PMOS output on Metal2
+    gn_n, gn_p = pads[3], pads[4]
+    slice_.strap_via(gn_n, N_PAD)
+    slice_.strap_via(gn_p, P_PAD)
+    draw.hwire("metal2", gn_n, gn_p, N_PAD)
+    draw.vwire("metal2", gn_p, N_PAD, P_PAD)
+
+    # Run GN on L2 to the switch-gate inverter and the output NMOS
+    draw.via1(gn_p, L2)
+    draw.hwire("metal1", gn_p, n["MNL"].gate_x(), L2, 0.16, end=0.13)
+
+    # Join S between the inverter's outputs and run it on L3 to the share switch
+    # S stays on Metal2 up to the line strap, since on Metal1 it ran beside GN on L2 for 1.2 um.
+    s_n, s_p = n["MNS"].pad_x(1), p["MPS"].x + 0.84
+    s_drop = LINE_X - 0.46
+    slice_.strap_via(s_n, N_PAD)
+    slice_.strap_via(s_p, P_PAD)
+    draw.vwire("metal2", s_n, N_PAD, P_PAD)
+    draw.box("metal2", s_n - 0.1, P_PAD - 0.105, s_p + 0.145, P_PAD + 0.105)
+    draw.hwire("metal2", s_n, s_drop, L3)
+    draw.via1(s_drop, L3)
+    draw.hwire("metal1", s_drop, n["MSN"].gate_x(), L3, 0.16, end=0.13)
 
     # Join the output inverter and the switch on the line
-    line_x = n["MNL"].pad_x(1)
     line_y = N_ROW + 0.3
-    draw.box("metal1", line_x - 0.08, line_y - 0.15, n["MSN"].pad_x(0) + 0.08, line_y + 0.15)
-    draw.rect("metal1", line_x, line_y, 0.29, 0.3)
-    draw.via(1, line_x, line_y)
+    draw.box("metal1", LINE_X - 0.08, line_y - 0.15, n["MSN"].pad_x(0) + 0.08, line_y + 0.15)
+    draw.rect("metal1", LINE_X, line_y, 0.29, 0.3)
+    draw.via(1, LINE_X, line_y)
     top_y = PITCH - 0.45 - 0.3
-    draw.rect("metal1", line_x, top_y, 0.29, 0.3)
-    draw.via(1, line_x, top_y)
-    draw.vwire("metal2", line_x, line_y, top_y)
+    draw.rect("metal1", LINE_X, top_y, 0.29, 0.3)
+    draw.via(1, LINE_X, top_y)
+    draw.vwire("metal2", LINE_X, line_y, top_y)
 
     # Put the switch source on a Metal2 landing for the share bus
     cs_y = N_ROW + SHARE_W / 2
@@ -175,63 +239,62 @@ def build_slice(layout):
 
     ports = {"GA": (n["MNA"].gate_x(), L3), "GB": (n["MNB"].gate_x(), L4),
              "PDCRB": (n["MTN"].gate_x(), L1), "PDCR": (p["MTP"].gate_x(), L6),
-             "LINE": (line_x, (line_y + top_y) / 2), "CS": (CS_X, cs_y)}
+             "LINE": (LINE_X, (line_y + top_y) / 2), "CS": (CS_X, cs_y)}
     return slice_.cell, ports
 
 
 # Input inverters and PDCR complement
 
-INPUT_RAIL = 2.95
-INPUT_LEVELS = [2.45, 1.95, 1.45, 0.95, 0.45, -0.05]
-INPUT_HEIGHT = 3.0
+def build_complement(layout):
+    """PDCR complement in a slice's gap, with its outputs under the PDCRB route and its gate on
+    the slice's PDCR tap."""
+    complement = Slice(layout, "aardec_crpd_inv_pdcr")
+    x0 = ROUTE_X["PDCRB"] - 0.15
+    nmos = complement.place(Device("nmos", x0), N_ROW)
+    pmos = complement.place(Device("pmos", x0), P_ROW)
+    gate_x = nmos.gate_x()
+    complement.poly(gate_x, nmos.top() - 0.01, pmos.bottom() + 0.01)
+    complement.contact(gate_x, L6)
+    complement.to_rail(x0 + 0.72, N_PAD, 0.0)
+    complement.to_rail(x0 + 0.72, P_PAD, PITCH)
+
+    # Join the NMOS output to the slice's PDCRB tap on L1, and lift the PMOS output to the route
+    route_x = ROUTE_X["PDCRB"]
+    complement.draw.box("metal1", route_x - 0.145, N_PAD - 0.13, route_x + 0.145, L1)
+    complement.via_stack(route_x, P_PAD)
+    complement.draw.rect("metal1", route_x, P_PAD, 0.36, 0.26)
+    return complement.cell
 
 
-def build_inputs(layout):
-    """Three inverters under the buses, mirrored so that their VSS rail meets the bottom dummy."""
-    inputs = Cell(layout, "aardec_crpd_inputs")
-    draw = inputs.draw
-    rail = INPUT_RAIL
-    inputs.rail(rail, LEFT, 4.75)
-    inputs.rail(rail, 4.95, RIGHT, ntap=(5.4, 6.3))
-    inputs.rail(rail + INPUT_HEIGHT, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
-    draw.box("nwell", -0.45, rail - 0.55, 6.6, rail + 1.06)
-    gate_y = rail + 1.5
+def build_inverter(layout, name, in_level, out_level):
+    """Minimum inverter in the slice frame, input contacted on in_level, output on out_level."""
+    inverter = Slice(layout, name)
+    draw = inverter.draw
+    nmos = inverter.place(Device("nmos", 0.0), N_ROW)
+    pmos = inverter.place(Device("pmos", 0.0), P_ROW)
+    gate_x = nmos.gate_x()
+    inverter.poly(gate_x, nmos.top() - 0.01, pmos.bottom() + 0.01)
+    inverter.contact(gate_x, in_level)
 
-    # Cover the three PMOS with one p-implant, so that no gap is left between them
-    draw.box("psd", 0.12, rail + 0.45 - 0.225, 3.95, rail + 0.45 + 0.525)
-    p_y, n_y = rail + 0.45, rail + INPUT_HEIGHT - 0.75
+    # Output on the left pads, supplies on the right
+    inverter.to_rail(0.72, N_PAD, 0.0)
+    inverter.to_rail(0.72, P_PAD, PITCH)
+    for y in (N_PAD, P_PAD):
+        inverter.strap_via(0.15, y)
+    draw.vwire("metal2", 0.15, N_PAD, P_PAD)
+    draw.via1(0.15, out_level)
+    return inverter.cell, (gate_x, in_level), (0.15, out_level)
 
-    # Order the inverters so that each band track passes only stubs that end above it
-    stages = [("PDCR", "PDCRB", 0.3), ("G1", "G1B", 1.7), ("G0", "G0B", 3.1)]
-    for index, (source, output, out_x) in enumerate(stages):
-        nmos = inputs.place(Device("nmos", out_x - 0.15), n_y)
-        inputs.place(Device("pmos", out_x - 0.15), p_y)
-        gx = nmos.gate_x()
-        inputs.poly(gx, p_y + 0.3 + 0.095, n_y - 0.095)
-        inputs.contact(gx, gate_y)
-        inputs.to_rail(out_x + 0.57, n_y + 0.15, rail + INPUT_HEIGHT)
-        inputs.to_rail(out_x + 0.57, p_y + 0.15, rail)
 
-        # Take the output down a strap and along its band track to its bus
-        out_level = INPUT_LEVELS[2 * index]
-        for y in (n_y + 0.15, p_y + 0.15):
-            draw.rect("metal1", out_x, y, 0.35, 0.26)
-            draw.via(1, out_x, y)
-        draw.box("metal2", out_x - 0.1, out_level - 0.1, out_x + 0.1, n_y + 0.15 + END)
-        draw.hwire("metal2", BUS_X[output], out_x, out_level)
-        draw.via(2, BUS_X[output], out_level)
-        draw.rect("metal3", BUS_X[output], out_level, 0.21, 0.29)
+def low_tap(draw, x, y):
+    """Metal1 up to a Metal3 route, with the Metal2 landing laid along the track.
 
-        # Bring the input from its bus along the next band track
-        in_level = INPUT_LEVELS[2 * index + 1]
-        stub_x = out_x + 0.85
-        draw.hwire("metal1", gx, stub_x, gate_y, 0.16, end=0.13)
-        draw.via1(stub_x, gate_y)
-        draw.box("metal2", stub_x - 0.1, in_level - 0.1, stub_x + 0.1, gate_y + END)
-        draw.hwire("metal2", BUS_X[source], stub_x, in_level)
-        draw.via(2, BUS_X[source], in_level)
-        draw.rect("metal3", BUS_X[source], in_level, 0.21, 0.29)
-    return inputs.cell
+    An upright landing would come within 0.21 um of D's Metal2 in the NMOS row."""
+    draw.via(1, x, y)
+    draw.via(2, x, y)
+    draw.rect("metal1", x, y, 0.29, 0.21)
+    draw.box("metal2", x - 0.145, y - 0.145, x + 0.355, y + 0.145)
+    draw.rect("metal3", x, y, 0.21, 0.29)
 
 
 # End dummies, so that the outer slices see the same neighbours as the inner ones
@@ -240,7 +303,7 @@ def build_dummy(layout):
     dummy = Cell(layout, "aardec_crpd_dummy")
     draw = dummy.draw
     dummy.rail(1.5, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
-    xs = [0.57 * index for index in range(14)]
+    xs = [0.57 * index for index in range(16)]
     for x in xs:
         device = dummy.place(Device("nmos", x), N_ROW)
         dummy.poly(device.gate_x(), device.top() - 0.01, 1.0)
@@ -271,54 +334,88 @@ def main():
     print("drawing the line slice")
     slice_cell, ports = build_slice(layout)
     print("drawing the input inverters and the end dummies")
-    inputs_cell = build_inputs(layout)
+    complement = build_complement(layout)
+    inverters = {
+        "G0": build_inverter(layout, "aardec_crpd_inv_g0", L5, L3),
+        "G1": build_inverter(layout, "aardec_crpd_inv_g1", G1_IN, G1_OUT),
+    }
     dummy_cell = build_dummy(layout)
 
     print("placing four slices")
     top = layout.create_cell("aardec_crpd")
     draw = Drawing(layout, top)
-    top.insert(db.CellInstArray(inputs_cell.cell_index(), db.Trans(0, 0)))
-    base = INPUT_RAIL + INPUT_HEIGHT + 1.5
-    top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Trans.M0, 0, nm(base))))
+    top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Trans.M0, 0, 0)))
     for k in range(4):
         if k % 2:
-            trans = db.Trans(db.Trans.M0, 0, nm(base + (k + 1) * PITCH))
+            trans = db.Trans(db.Trans.M0, 0, nm((k + 1) * PITCH))
         else:
-            trans = db.Trans(0, nm(base + k * PITCH))
+            trans = db.Trans(0, nm(k * PITCH))
         top.insert(db.CellInstArray(slice_cell.cell_index(), trans))
-    stack_top = base + 4 * PITCH
+    stack_top = 4 * PITCH
     top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(0, nm(stack_top))))
 
     def at(k, y):
-        return base + (k + 1) * PITCH - y if k % 2 else base + k * PITCH + y
+        return (k + 1) * PITCH - y if k % 2 else k * PITCH + y
 
-    # Feed the gates of each slice from the buses, line k on code k of G1 G0
-    top_feed = {}
+    # Feed the decoder inputs from the routes, line k on code k of G1 G0
+    taps = {name: [] for name in ROUTE_X}
     for k in range(4):
-        feeds = {"GA": "G0B" if k & 1 else "G0", "GB": "G1B" if k & 2 else "G1",
-                 "PDCR": "PDCR", "PDCRB": "PDCRB"}
-        for port, bus in feeds.items():
+        feeds = {"GA": "G0B" if k & 1 else "G0", "GB": "G1B" if k & 2 else "G1"}
+        for port, route in feeds.items():
             x, y = ports[port]
-            draw.hwire("metal1", BUS_X[bus], x, at(k, y), 0.16, end=0.13)
-            draw.via12(BUS_X[bus], at(k, y))
-            top_feed[bus] = max(top_feed.get(bus, 0.0), at(k, y))
+            draw.hwire("metal1", ROUTE_X[route], x, at(k, y), 0.16, end=0.13)
+            draw.via12(ROUTE_X[route], at(k, y))
+            taps[route].append(at(k, y))
+        for route in ("PDCR", "PDCRB"):
+            taps[route].append(at(k, ports[route][1]))
         x, y = ports["LINE"]
         draw.label("metal2", x, at(k, y), f"L{k}")
 
-    # Run each bus from the input stage to its last feed
-    for index, (source, output) in enumerate([("PDCR", "PDCRB"), ("G1", "G1B"), ("G0", "G0B")]):
-        draw.vwire("metal3", BUS_X[output], INPUT_LEVELS[2 * index], top_feed[output])
-        draw.vwire("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], top_feed[source])
-        draw.label("metal3", BUS_X[source], INPUT_LEVELS[2 * index + 1], source)
+    # Place the input inverters at the middle of the stack
+    # The PDCR complement sits in line 1's gap between the latch and the NAND-NOR pair. The G0
+    # complement sits left of line 1's decoder and drives G0B into it on L3, and the G1 complement
+    # sits left of line 2's decoder and drives G1B down into its L4 tap.
+    top.insert(db.CellInstArray(complement.cell_index(), db.Trans(db.Trans.M0, 0, nm(2 * PITCH))))
+    placements = [("G0", 1, INVERTER_X), ("G1", 2, INVERTER_X)]
+    for source, k, x0 in placements:
+        cell, (in_x, in_level), (out_x, out_level) = inverters[source]
+        if k % 2:
+            trans = db.Trans(db.Trans.M0, nm(x0), nm((k + 1) * PITCH))
+        else:
+            trans = db.Trans(nm(x0), nm(k * PITCH))
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        in_y, out_y = at(k, in_level), at(k, out_level)
+        output = source + "B"
+        draw.hwire("metal1", x0 + in_x, ROUTE_X[source], in_y, 0.16, end=0.13)
+        if in_level == G1_IN:
+            low_tap(draw, ROUTE_X[source], in_y)
+            taps[source].append(in_y)
+        elif in_y not in taps[source]:
+            draw.via12(ROUTE_X[source], in_y)
+            taps[source].append(in_y)
+        draw.hwire("metal1", x0 + out_x, ROUTE_X[output], out_y, 0.16, end=0.145)
+        if out_level == G1_OUT:
+            route_x = ROUTE_X[output]
+            draw.box("metal1", route_x - 0.145, at(k, L4), route_x + 0.145, out_y + 0.08)
+        elif out_y not in taps[output]:
+            draw.via12(ROUTE_X[output], out_y)
+            taps[output].append(out_y)
+
+    # Run each route from its first tap to its last
+    for route, ys in taps.items():
+        draw.vwire("metal3", ROUTE_X[route], min(ys), max(ys))
+    draw.label("metal3", ROUTE_X["G0"], (min(taps["G0"]) + max(taps["G0"])) / 2, "G0")
+    draw.label("metal3", ROUTE_X["G1"], (min(taps["G1"]) + max(taps["G1"])) / 2, "G1")
+    draw.label("metal3", ROUTE_X["PDCR"], 2 * PITCH, "PDCR")
 
     # Run the share node from the first slice's switch to the last one's
     cs_y = ports["CS"][1]
     draw.vwire("metal2", CS_X, at(0, cs_y), at(3, cs_y))
 
     # Draw the supply straps and label the supply ports
-    rails = {"VSS": [INPUT_RAIL + INPUT_HEIGHT, base, base + 2 * PITCH, base + 4 * PITCH, stack_top + 1.5],
-             "VDDC": [INPUT_RAIL, base + PITCH, base + 3 * PITCH],
-             "VDD": [INPUT_RAIL, base + PITCH, base + 3 * PITCH]}
+    rails = {"VSS": [-1.5, 0.0, 2 * PITCH, 4 * PITCH, stack_top + 1.5],
+             "VDDC": [PITCH, 3 * PITCH],
+             "VDD": [PITCH, 3 * PITCH]}
     for net, ys in rails.items():
         x = STRAP_X[net]
         draw.vwire("metal2", x, min(ys), max(ys), 0.3)
