@@ -32,12 +32,16 @@ build/cosim/aardec_%_tb.vvp: tb/aardec_cosim_tb.sv tb/aardec_march_driver.sv $(R
 benches/cell_states.spice: benches/cell_states.py
 	$(PYTHON) benches/cell_states.py --output $@
 
-# Draw the recycling predecoder and write its LEF abstract beside the GDS
-layout: build/gds/aardec_crpd.gds
+# Draw the predecoders and write their LEF abstracts beside the GDS
+layout: build/gds/aardec_crpd.gds build/gds/aardec_pd.gds build/gds/aardec_pd_en.gds
 
 build/gds/aardec_crpd.gds: layout/aardec_crpd.py layout/aardec_layout.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/aardec_crpd.py $@ build/lef/aardec_crpd.lef
+
+# One run draws both conventional predecoders
+build/gds/aardec_pd.gds build/gds/aardec_pd_en.gds &: layout/aardec_pd.py layout/aardec_layout.py
+	$(PYTHON_EXE) layout/aardec_pd.py $(dir $@)
 
 # Run the measurement tests
 test:
