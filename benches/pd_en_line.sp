@@ -1,0 +1,59 @@
+* Enable-to-line delay of the enabled predecoder on its line loads
+
+.include $ROOT/benches/bench_buffer.spice
+.include $ROOT/spice/aardec_pdl_load.spice
+
+* Supplies
+vpd vpd 0 {vdd}
+vbench vbench 0 {vdd}
+vrows vrows 0 {vdd}
+
+* Source buffers
+xbg0 g0s g0 vbench 0 bench_buffer
+xbg1 g1s g1 vbench 0 bench_buffer
+xben ens en vbench 0 bench_buffer
+
+* Predecoder on four line loads, 64 row decoders each as in the full array
+xpd g0 g1 en l0 l1 l2 l3 vpd 0 aardec_pd_en
+xl0 l0 vrows 0 aardec_pdl_load n=64
+xl1 l1 vrows 0 aardec_pdl_load n=64
+xl2 l2 vrows 0 aardec_pdl_load n=64
+xl3 l3 vrows 0 aardec_pdl_load n=64
+
+* Codes 0 1 3 2, one access every 20 ns
+* The address moves at the start of each access and EN is high for its phase 2, as WLE.
+vg0 g0s 0 pwl(0 0 20n 0 20.05n {vdd} 60n {vdd} 60.05n 0)
+vg1 g1s 0 pwl(0 0 40n 0 40.05n {vdd})
+ven ens 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0
++ 50n 0 50.05n {vdd} 55n {vdd} 55.05n 0 70n 0 70.05n {vdd} 75n {vdd} 75.05n 0)
+
+.control
+set num_threads=1
+save en l0 l1 l2 l3 vpd
+tran 10p 80n
+meas tran supply find v(vpd) at=5n
+let half = supply/2
+let high = 0.9*supply
+let low = 0.1*supply
+
+* Time the selected line from EN at half swing to 90% of the line's own swing
+meas tran rise_l0 trig v(en) val=$&half rise=1 targ v(l0) val=$&high rise=1
+meas tran fall_l0 trig v(en) val=$&half fall=1 targ v(l0) val=$&low fall=1
+meas tran rise_l1 trig v(en) val=$&half rise=2 targ v(l1) val=$&high rise=1
+meas tran fall_l1 trig v(en) val=$&half fall=2 targ v(l1) val=$&low fall=1
+meas tran rise_l3 trig v(en) val=$&half rise=3 targ v(l3) val=$&high rise=1
+meas tran fall_l3 trig v(en) val=$&half fall=3 targ v(l3) val=$&low fall=1
+meas tran rise_l2 trig v(en) val=$&half rise=4 targ v(l2) val=$&high rise=1
+meas tran fall_l2 trig v(en) val=$&half fall=4 targ v(l2) val=$&low fall=1
+
+* Report the worst edge of each direction and of both, in ns
+let rise_a = (rise_l0 + rise_l1 + abs(rise_l0 - rise_l1))/2
+let rise_b = (rise_l2 + rise_l3 + abs(rise_l2 - rise_l3))/2
+let fall_a = (fall_l0 + fall_l1 + abs(fall_l0 - fall_l1))/2
+let fall_b = (fall_l2 + fall_l3 + abs(fall_l2 - fall_l3))/2
+let en_rise_ns = 1e9*(rise_a + rise_b + abs(rise_a - rise_b))/2
+let en_fall_ns = 1e9*(fall_a + fall_b + abs(fall_a - fall_b))/2
+let en_delay_ns = (en_rise_ns + en_fall_ns + abs(en_rise_ns - en_fall_ns))/2
+print en_rise_ns en_fall_ns en_delay_ns
+.endc
+.end
