@@ -36,7 +36,7 @@ VARIANTS = {
     },
     "aardec_pd_en": {
         "gates": ["E", "B", "A"], "nmos_w": 0.45,
-        # EN runs between the two decode straps of the PMOS row, where its feed is shortest
+        # EN takes the gap between the two decode straps of the PMOS row, where a bus via still fits
         "bus_x": {"G1B": -0.45, "G0B": 0.15, "EN": 1.17, "G1": 2.2, "G0": 2.8},
         "driver_x": 3.2,
     },
