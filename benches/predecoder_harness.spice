@@ -28,18 +28,8 @@ xlr1 l1 vrows 0 aardec_pdl_load n=64
 xlr2 l2 vrows 0 aardec_pdl_load n=64
 xlr3 l3 vrows 0 aardec_pdl_load n=64
 
-* Conventional peer
-* Its nets carry the total capacitance of the matching nets extracted from the drawn aardec_crpd
-* (signoff extract signoff/aardec_crpd.toml aardec_crpd), lumped to ground: inputs as the core's
-* G0 and G1 routes, complements as G0B and G1B, decode outputs as D, and outputs as L up to
-* the line load.
-cg0p g0p 0 2.85f
-cg1p g1p 0 2.94f
-xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=2.87f cbar1=2.58f cdecode=2.90f
-cp0 p0 0 0.90f
-cp1 p1 0 0.90f
-cp2 p2 0 0.90f
-cp3 p3 0 0.90f
+* Conventional peer, drawn and extracted like the core, so that it carries its own wiring
+xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd
 xlp0 p0 vrows 0 aardec_pdl_load n=64
 xlp1 p1 vrows 0 aardec_pdl_load n=64
 xlp2 p2 vrows 0 aardec_pdl_load n=64
