@@ -22,13 +22,8 @@ xload_a2 a2 vrows 0 aardec_pdl_load n=64
 xload_a3 a3 vrows 0 aardec_pdl_load n=64
 
 * Conventional peer of pair 0
-* Its nets carry the capacitance of the matching extracted nets of the drawn aardec_crpd, taken
-* from the predecoder bench's harness.
-xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=8.49f cbar1=7.65f cdecode=3.04f
-cp0 p0 0 0.95f
-cp1 p1 0 0.95f
-cp2 p2 0 0.95f
-cp3 p3 0 0.95f
+* The drawn aardec_pd as in the predecoder bench. Its wiring comes from its own extraction.
+xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd
 * n=64, because each line feeds 64 of the 256 row decoders
 xload_p0 p0 vrows 0 aardec_pdl_load n=64
 xload_p1 p1 vrows 0 aardec_pdl_load n=64

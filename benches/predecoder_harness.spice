@@ -28,18 +28,8 @@ xlr1 l1 vrows 0 aardec_pdl_load n=64
 xlr2 l2 vrows 0 aardec_pdl_load n=64
 xlr3 l3 vrows 0 aardec_pdl_load n=64
 
-* Conventional peer
-* Its nets carry the total capacitance of the matching nets extracted from the drawn aardec_crpd
-* (signoff extract signoff/aardec_crpd.toml aardec_crpd), lumped to ground: inputs as the core's
-* G0 and G1 routes, complements as G0B and G1B, decode outputs as D, and outputs as L up to
-* the line load.
-cg0p g0p 0 6.31f
-cg1p g1p 0 5.97f
-xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=8.49f cbar1=7.65f cdecode=3.04f
-cp0 p0 0 0.95f
-cp1 p1 0 0.95f
-cp2 p2 0 0.95f
-cp3 p3 0 0.95f
+* Conventional peer, drawn, with the wiring of its own extraction
+xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd
 xlp0 p0 vrows 0 aardec_pdl_load n=64
 xlp1 p1 vrows 0 aardec_pdl_load n=64
 xlp2 p2 vrows 0 aardec_pdl_load n=64

@@ -214,19 +214,8 @@ def crpd_deck():
     return "\n".join(text) + "\n"
 
 
-def peer_wiring():
-    """The peer's wire capacitances as the predecoder bench gives them, so that both benches agree."""
-    text = (BENCHES / "predecoder_harness.spice").read_text()
-    instance = re.search(r"^xpeer\s.*\baardec_pd\s+(.*\S)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    outputs = re.findall(r"^cp(\d)\s+p\1\s+0\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if not instance or sorted(index for index, _ in outputs) != ["0", "1", "2", "3"]:
-        raise BenchError("predecoder_harness.spice gives no peer wiring")
-    return instance.group(1), [value for _, value in sorted(outputs)]
-
-
 def pd_deck():
     codes = PD_CODES
-    parameters, outputs = peer_wiring()
     text = [
         "* Plain and peer 2-to-4 predecoder events for the energy model",
         GENERATED,
@@ -248,10 +237,8 @@ def pd_deck():
         *line_loads("a"),
         "",
         "* Conventional peer of pair 0",
-        "* Its nets carry the capacitance of the matching extracted nets of the drawn aardec_crpd, taken",
-        "* from the predecoder bench's harness.",
-        f"xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd {parameters}",
-        *[f"cp{index} p{index} 0 {value}" for index, value in enumerate(outputs)],
+        "* The drawn aardec_pd as in the predecoder bench. Its wiring comes from its own extraction.",
+        "xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd",
         *line_loads("p"),
         "",
         f"* Codes {' '.join(map(str, codes))}, one access every 20 ns from 20 ns",
@@ -699,8 +686,8 @@ def write_record(path, parameters, traces, corner):
     """Keep the parameters and the compared traces, which aardec_model.py can price again."""
     record = {
         "source": f"written by model/model_bench.py (signoff bench model) at corner {corner} from block runs "
-                  "and whole-predecoder traces with the extracted aardec_crpd and the other blocks as "
-                  "schematic; energies in J per access",
+                  "and whole-predecoder traces with every block that has a layout key extracted and the "
+                  "others as schematic; energies in J per access",
         "parameters": parameters.to_dict(),
         "traces": {name: {key: trace[key] for key in ("addresses", "whole", "pair0")}
                    for name, trace in traces.items()},

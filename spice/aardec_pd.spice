@@ -1,5 +1,5 @@
 * Conventional 2-to-4 predecoder
-.subckt aardec_pd G0 G1 L0 L1 L2 L3 VDD VSS cbar0=0 cbar1=0 cdecode=0
+.subckt aardec_pd G0 G1 L0 L1 L2 L3 VDD VSS
 
 * Input inverters
 * 0.3u/0.15u drive four NAND2 inputs (about 4 fF)
@@ -37,14 +37,4 @@ XMPL2 L2 LB2 VDD VDD sg13_lv_pmos w=3u l=0.13u
 XMNL2 L2 LB2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMPL3 L3 LB3 VDD VDD sg13_lv_pmos w=3u l=0.13u
 XMNL3 L3 LB3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-
-* Wire loads of the complements and decode outputs
-* Zero unless set. The predecoder bench gives them the capacitance of the drawn recycling core's
-* G0B, G1B and D nets, so that both predecoders carry the same wiring.
-CWB0 G0B VSS {cbar0}
-CWB1 G1B VSS {cbar1}
-CWD0 LB0 VSS {cdecode}
-CWD1 LB1 VSS {cdecode}
-CWD2 LB2 VSS {cdecode}
-CWD3 LB3 VSS {cdecode}
 .ends

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -472,4 +473,27 @@ def test_wrong_share_level_or_capacitance_fails_the_limit(fault):
 
 def test_decks_match_their_generator():
     for name, text in bench.deck_texts().items():
+        print(f"comparing {bench.DECKS[name]} with its generator")
         assert (ROOT / "benches" / bench.DECKS[name]).read_text() == text, f"{bench.DECKS[name]} is stale"
+
+
+def peer_lines(text, nets):
+    """The peer's instance and every capacitor on one of its nets."""
+    instances = re.findall(r"^xpeer\s.*$", text, flags=re.M | re.I)
+    capacitors = [line for line in re.findall(r"^c\S*\s+\S+\s+\S+.*$", text, flags=re.M | re.I)
+                  if set(line.split()[1:3]) & set(nets)]
+    return instances, capacitors
+
+
+def test_peer_deck_and_predecoder_bench_take_the_bare_drawn_peer():
+    print("checking that the model and the predecoder bench instantiate the same bare peer")
+    deck = bench.deck_texts()["pd"]
+    instances, capacitors = peer_lines(deck, ["g0", "g1", "p0", "p1", "p2", "p3"])
+    assert instances == ["xpeer g0 g1 p0 p1 p2 p3 vpeer 0 aardec_pd"]
+    assert capacitors == []
+    harness = (ROOT / "benches" / "predecoder_harness.spice").read_text()
+    instances, capacitors = peer_lines(harness, ["g0p", "g1p", "p0", "p1", "p2", "p3"])
+    assert instances == ["xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd"]
+    assert capacitors == []
+    header = re.search(r"^\.subckt\s+aardec_pd\s.*$", (ROOT / "spice" / "aardec_pd.spice").read_text(), flags=re.M)
+    assert header and "=" not in header.group(0)
