@@ -30,6 +30,11 @@ GATE_BASE = 0.796
 WASTE_WINDOW = 2e-9
 DONE = "predecoder waveforms written"
 SUPPLIES = {"VDD", "VDDC", "VSS"}
+PEER = "aardec_pd"
+PEER_PORTS = ["G0", "G1", "L0", "L1", "L2", "L3", "VDD", "VSS"]
+PEER_NETS = {"g0p", "g1p", "p0", "p1", "p2", "p3"}
+PEER_INSTANCE = f"xpeer g0p g1p p0 p1 p2 p3 vpeer 0 {PEER}"
+PEER_EXTRACTED = Path("build/extracted") / f"{PEER}.spice"
 
 BUDGET = {"net": 1.2e-15, "xd": 1.5e-15, "route": 2.5e-15, "series": 0.15e-15, "line": 1.5e-15}
 
@@ -97,20 +102,6 @@ def replace_once(text, pattern, function):
     if count != 1:
         raise StudyError(f"{count} matches of {pattern!r}, expected exactly one")
     return result
-
-
-def peer_capacitors(deck, budget=None, scale=None):
-    """Set the peer's wiring, either to the budget or to its copied values times a scale."""
-    targets = [(r"^(cg0p g0p 0 )(\S+)$", "route"), (r"^(cg1p g1p 0 )(\S+)$", "route"),
-               (r"^(xpeer .*cbar0=)(\S+)", "route"), (r"^(xpeer .*cbar1=)(\S+)", "route"),
-               (r"^(xpeer .*cdecode=)(\S+)", "decode")]
-    targets += [(rf"^(cp{index} p{index} 0 )(\S+)$", "line") for index in range(4)]
-    for pattern, kind in targets:
-        def value(match, kind=kind):
-            farads = spice_value(match.group(2)) * scale if scale is not None else budget[kind]
-            return f"{match.group(1)}{farads * 1e15:.4g}f"
-        deck = replace_once(deck, pattern, value)
-    return deck
 
 
 def scale_extracted(cells, scale):
@@ -217,6 +208,65 @@ def edit_subckt(text, name, header, lines):
     if count != 1:
         raise StudyError(f"{count} subcircuits {name}, expected exactly one")
     return result
+
+
+# Peer
+
+def drop_peer(text):
+    """A deck or netlist without any subcircuit of the peer of its own."""
+    return re.sub(rf"^\.subckt {PEER}\s[^\n]*\n.*?^\.ends\b[^\n]*(\n|\Z)", "", text, flags=re.M | re.S | re.I)
+
+
+def peer_netlist(text, source):
+    """The drawn peer's extracted subcircuit, refusing a schematic or a garbled netlist."""
+    found = re.findall(rf"^\.subckt {PEER}\s([^\n]*)\n(.*?)^\.ends\b", text, flags=re.M | re.S | re.I)
+    if len(found) != 1:
+        raise StudyError(f"{source} holds {len(found)} subcircuits {PEER}, expected exactly one")
+    ports, body = found[0]
+    if "=" in ports:
+        raise StudyError(f"{source}: {PEER} takes parameters, so it is a schematic and not the extraction")
+    if ports.upper().split() != PEER_PORTS:
+        raise StudyError(f"{source}: {PEER} has ports {ports.strip()}, expected {' '.join(PEER_PORTS)}")
+
+    # Take transistors and wiring capacitors alone
+    devices = 0
+    for line in body.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if re.fullmatch(r"X\S+( \S+){4} sg13_lv_[np]mos( \S+=\S+)+", line, flags=re.I):
+            devices += 1
+        elif not line.startswith("Cw"):
+            raise StudyError(f"{source}: unexpected line in the extracted {PEER}: {line}")
+    if not devices:
+        raise StudyError(f"{source}: the extracted {PEER} has no transistors")
+    try:
+        net_totals(body)
+    except StudyError as error:
+        raise StudyError(f"{source}: {error}") from None
+    return f".subckt {PEER} {ports.strip()}\n{body}.ends {PEER}\n"
+
+
+def read_peer(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no extracted peer at {path}")
+    progress(f"peer from {path}")
+    return peer_netlist(path.read_text(errors="replace"), path)
+
+
+def bare_peer(deck):
+    """A base deck whose peer is the bare instance, with no copied wiring and no schematic of its own."""
+    deck = drop_peer(deck)
+    deck = re.sub(r"^c(?:g[01]p g[01]p|p[0-3] p[0-3]) 0 \S+\n", "", deck, flags=re.M | re.I)
+    deck = replace_once(deck, rf"^xpeer g0p g1p p0 p1 p2 p3 vpeer 0 {PEER}\b.*$", lambda match: PEER_INSTANCE)
+    for line in deck.splitlines():
+        if re.match(r"c", line, flags=re.I) and PEER_NETS & {node.lower() for node in line.split()[1:3]}:
+            raise StudyError(f"the base deck still puts wiring on the peer: {line}")
+    return deck
+
+
+def with_peer(cells, peer):
+    return drop_peer(cells).rstrip("\n") + "\n" + peer
 
 
 # Candidate netlists
@@ -577,11 +627,10 @@ def measure(waves, meters=None, nodes=None, names=None, series=(), full=True):
     return result
 
 
-def run_candidate(label, options, corner, base, fault=None, scale=1.0, full=True):
+def run_candidate(label, options, corner, base, peer, fault=None, scale=1.0, full=True):
     budget = {kind: value * scale for kind, value in BUDGET.items()}
     cells = candidate_cells(options, fault=fault, meters=full, budget=budget)
-    peer = dict(budget, decode=budget["xd"] if options["decode"] == "nor" else budget["net"])
-    deck = peer_capacitors(base_deck(base, corner), budget=peer)
+    deck = bare_peer(base_deck(base, corner))
     files = {pe.WAVES: pe.COLUMNS}
     names = None
     series = ()
@@ -593,7 +642,7 @@ def run_candidate(label, options, corner, base, fault=None, scale=1.0, full=True
         files["nodes.txt"] = [f"v({node})" for node in names.values()]
     folder = STUDY / "runs" / re.sub(r"[^A-Za-z0-9.]+", "_", label) / corner
     progress(f"simulating {label} at {corner}")
-    read = simulate(folder, deck, cells, files)
+    read = simulate(folder, deck, with_peer(cells, peer), files)
     result = measure(read[pe.WAVES], read.get("meters.txt"), read.get("nodes.txt"), names, series, full=full)
     result["series"] = series
     progress(f"{label} at {corner}: ratio {result['ratio']:.4f}")
@@ -665,21 +714,24 @@ def landed_bases(jobs):
 
 # Parts of the study
 
-def run_calibration(jobs):
+def run_calibration(jobs, peer):
     extracted = STUDY / "base" / "landed_extracted"
     schematic = STUDY / "base" / "landed_schematic"
+    peer = scale_extracted(peer, WIRE_SCALE)
 
     def scaled(corner):
-        cells = scale_extracted((extracted / corner / "cells.spice").read_text(), WIRE_SCALE)
-        deck = peer_capacitors(base_deck(extracted, corner), scale=WIRE_SCALE)
+        cells = scale_extracted(drop_peer((extracted / corner / "cells.spice").read_text()), WIRE_SCALE)
+        cells = with_peer(cells, peer)
+        deck = bare_peer(base_deck(extracted, corner))
         progress(f"simulating the scaled extraction at {corner}")
         waves = simulate(STUDY / "runs" / "calibration_extracted" / corner, deck, cells, {pe.WAVES: pe.COLUMNS})
         return measure(waves[pe.WAVES], full=False)
 
     def lumped(corner):
-        cells = lumped_cells((schematic / corner / "cells.spice").read_text(),
-                             (extracted / corner / "cells.spice").read_text(), WIRE_SCALE)
-        deck = peer_capacitors(base_deck(schematic, corner), scale=WIRE_SCALE)
+        cells = lumped_cells(drop_peer((schematic / corner / "cells.spice").read_text()),
+                             drop_peer((extracted / corner / "cells.spice").read_text()), WIRE_SCALE)
+        cells = with_peer(cells, peer)
+        deck = bare_peer(base_deck(schematic, corner))
         progress(f"simulating the lumped schematic at {corner}")
         waves = simulate(STUDY / "runs" / "calibration_lumped" / corner, deck, cells, {pe.WAVES: pe.COLUMNS})
         return measure(waves[pe.WAVES], full=False)
@@ -740,7 +792,13 @@ def rise_table(results, labels):
     print(flush=True)
 
 
-def study(jobs):
+def study(jobs, peer_path=None):
+    # Extracted peer
+    if peer_path is None:
+        command(["signoff", "extract", CONFIG, PEER])
+        peer_path = PEER_EXTRACTED
+    peer = read_peer(peer_path)
+
     # Base run folders
     STUDY.mkdir(parents=True, exist_ok=True)
     schematic_base = STUDY / "base" / "schematic"
@@ -752,10 +810,10 @@ def study(jobs):
     same_devices(candidate_cells(CANDIDATES["E"], budget=None), chosen, "E")
     same_devices(candidate_cells(CANDIDATES["C0"], budget=None), landed, "C0")
 
-    gates = run_calibration(jobs)
+    gates = run_calibration(jobs, peer)
 
     # Candidates at the budget wiring
-    tasks = [((label, corner), run_candidate, (label, options, corner, schematic_base))
+    tasks = [((label, corner), run_candidate, (label, options, corner, schematic_base, peer))
              for label, options in CANDIDATES.items() for corner in CORNERS]
     results = run_all(jobs, tasks)
     print("## Candidates\n")
@@ -767,7 +825,7 @@ def study(jobs):
 
     # Sensitivity to the wiring
     tasks = [((f"{label} x{scale:.1f}", corner), run_candidate,
-              (f"{label} x{scale:.1f}", CANDIDATES[label], corner, schematic_base, None, scale))
+              (f"{label} x{scale:.1f}", CANDIDATES[label], corner, schematic_base, peer, None, scale))
              for label in ("C1", "E") for scale in SCALES for corner in CORNERS]
     scaled = run_all(jobs, tasks)
     labels = [f"{label} x{scale:.1f}" for label in ("C1", "E") for scale in SCALES]
@@ -775,7 +833,7 @@ def study(jobs):
 
     # Planted slips
     tasks = [((label, corner), run_candidate,
-              (label, CANDIDATES[candidate], corner, schematic_base, fault, 1.0, False))
+              (label, CANDIDATES[candidate], corner, schematic_base, peer, fault, 1.0, False))
              for label, (candidate, fault) in SLIPS.items() for corner in CORNERS]
     slips = run_all(jobs, tasks)
     print("## Planted slips at the budget wiring\n")
@@ -787,9 +845,10 @@ def study(jobs):
     for label in SLIPS:
         print(f"- {label}: {SLIP_DESCRIPTIONS[label]}")
     print(flush=True)
+    return peer_path
 
 
-def header(jobs):
+def header(jobs, peer_path):
     """Opening lines of the record: its source, the commands and the budget wiring."""
     runs = sorted({folder.parent.relative_to(STUDY / "runs").parts[0] for folder in SIMULATIONS})
     lines = ["Recycling core circuit study, generated by benches/crd_study.py through `make crd-study`", "",
@@ -804,12 +863,13 @@ def header(jobs):
               f"          The calibration rows are the landed core ({LANDED_COMMIT}) extracted, and its schematic",
               "          with the extracted net totals lumped, both wired at "
               f"{WIRE_SCALE:.2f} times the extraction.",
+              f"          The peer is the drawn {PEER} as extracted ({peer_path}) in every deck.",
               "",
               "The candidates are generated by the tool and checked device for device against the schematic of",
-              f"the chosen core (E, spice/) and of the landed core (C0, {LANDED_COMMIT}). The peer carries the same",
-              "wiring as the candidate: the route budget on its inputs and complements, the X and D budget on",
-              "its decode outputs where the candidate has no DB (the net budget where it has), and the line",
-              "budget on its outputs. The gate of each corner is 0.796 + (L - E) from the calibration.",
+              f"the chosen core (E, spice/) and of the landed core (C0, {LANDED_COMMIT}). The peer keeps its own",
+              "extracted wiring beside every candidate, also where the candidate's budget is scaled. In the",
+              f"calibration its wiring is scaled by {WIRE_SCALE:.2f} with the landed core's. The gate of each corner is",
+              "0.796 + (L - E) from the calibration.",
               "",
               "Hand-over waste is read from zero-volt sources in series with each share switch (line side)",
               "and at the sources of the two output devices. The start figure is the charge that an output",
@@ -833,21 +893,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Recycling core circuit study")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once (default 3)")
     parser.add_argument("--output", type=Path, help="file for the record (default standard output)")
+    parser.add_argument("--peer", type=Path,
+                        help=f"netlist holding the extracted {PEER}, such as a signoff run's cells.spice "
+                             f"(default: signoff extract {CONFIG} {PEER})")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     output = args.output.resolve() if args.output else None
+    peer_path = args.peer.resolve() if args.peer else None
+    if peer_path and peer_path.is_relative_to(ROOT):
+        peer_path = peer_path.relative_to(ROOT)
     os.chdir(ROOT)
 
     # Keep the tables until the run is complete, so that a failed run leaves the old record
     tables = io.StringIO()
     try:
         with contextlib.redirect_stdout(tables):
-            study(args.jobs)
+            peer_path = study(args.jobs, peer_path)
     except (OSError, ValueError, KeyError, StudyError, subprocess.SubprocessError) as error:
         print(f"crd_study: {error}", file=sys.stderr)
         return 1
-    record = header(args.jobs) + "\n" + tables.getvalue().rstrip("\n") + "\n"
+    record = header(args.jobs, peer_path) + "\n" + tables.getvalue().rstrip("\n") + "\n"
     if output:
         output.write_text(record)
         progress(f"record written to {output}")

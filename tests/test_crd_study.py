@@ -72,23 +72,124 @@ def test_replace_once_refuses_none_or_two(pattern):
         cs.replace_once("cg0p g0p 0 5.66f\ncg1p g1p 0 6.84f\n", pattern, lambda match: "")
 
 
-def test_peer_capacitors_take_the_budget_or_the_scale():
-    deck = ("cg0p g0p 0 5.66f\ncg1p g1p 0 6.84f\n"
-            "xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=6.26f cbar1=7.00f cdecode=2.18f\n"
-            + "".join(f"cp{index} p{index} 0 1.52f\n" for index in range(4)))
-    budget = cs.peer_capacitors(deck, budget={"route": 2.5e-15, "decode": 1.5e-15, "line": 1.2e-15})
-    assert "cg0p g0p 0 2.5f\n" in budget and "cg1p g1p 0 2.5f\n" in budget
-    assert "cbar0=2.5f cbar1=2.5f cdecode=1.5f" in budget
-    assert budget.count(" 0 1.2f\n") == 4
-    scaled = cs.peer_capacitors(deck, scale=0.3)
-    assert "cg0p g0p 0 1.698f\n" in scaled and "cg1p g1p 0 2.052f\n" in scaled
-    assert "cbar0=1.878f cbar1=2.1f cdecode=0.654f" in scaled
-    assert scaled.count(" 0 0.456f\n") == 4
+# Extracted peer
+
+PEER_DECK = """xbg1p g1s g1p vbench 0 bench_buffer
+* Conventional peer
+cg0p g0p 0 6.31f
+cg1p g1p 0 5.97f
+xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd cbar0=8.49f cbar1=7.65f cdecode=3.04f
+cp0 p0 0 0.95f
+cp1 p1 0 0.95f
+cp2 p2 0 0.95f
+cp3 p3 0 0.95f
+xlp0 p0 vrows 0 aardec_pdl_load n=64
+.subckt aardec_pd G0 G1 L0 L1 L2 L3 VDD VSS cbar0=0 cbar1=0 cdecode=0
+XMPI0 G0B G0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+CWB0 G0B VSS {cbar0}
+.ends
+.subckt aardec_pdl_load LINE VDD VSS n=64
+CL LINE VSS {n * 1f}
+.ends
+tran 100p 218n
+"""
 
 
-def test_peer_capacitors_refuse_a_missing_peer_net():
+def test_peer_netlist_takes_the_extracted_peer():
+    print("reading the extracted-style peer")
+    peer = cs.peer_netlist(case("peer_extracted.spice"), "peer_extracted.spice")
+    assert peer.startswith(".subckt aardec_pd G0 G1 L0 L1 L2 L3 VDD VSS\n")
+    assert peer.endswith(".ends aardec_pd\n")
+    assert len(re.findall(r"^X\d+ ", peer, flags=re.M)) == 28
+    totals = cs.net_totals(peer)
+    assert totals["g0b"] == pytest.approx(4.0e-15, rel=1e-9, abs=0)
+    assert totals["L1"] == pytest.approx(1.1e-15, rel=1e-9, abs=0)
+
+
+def test_peer_netlist_takes_the_peer_out_of_a_run_netlist():
+    cells = case("crd_study_extracted.spice") + case("peer_extracted.spice")
+    peer = cs.peer_netlist(cells, "cells.spice")
+    assert "aardec_crpd" not in peer and "xd0_x" not in peer
+
+
+SCHEMATIC_PEER = (ROOT / "spice" / "aardec_pd.spice").read_text()
+
+
+@pytest.mark.parametrize("text, case_name", [
+    ("", "an empty file"),
+    (case("crd_study_extracted.spice"), "a netlist without the peer"),
+    (case("peer_extracted.spice") * 2, "two peers"),
+    (SCHEMATIC_PEER, "the schematic peer"),
+    (case("peer_extracted.spice").replace("VDD VSS\n", "VDD VSS cbar0=0\n", 1), "a peer with parameters"),
+    (case("peer_extracted.spice").replace("G0 G1 L0", "G1 G0 L0", 1), "swapped ports"),
+    (case("peer_extracted.spice").replace("Cw4 g0b VSS 3.4f", "Cw4 g0b VSS 3..4f"), "a garbled capacitor"),
+    (case("peer_extracted.spice").replace("Cw4 g0b VSS 3.4f", "Cw4 g0b VSS"), "a capacitor without a value"),
+    (case("peer_extracted.spice").replace("Cw4 g0b VSS 3.4f", "C4 g0b VSS 3.4f"), "an ideal capacitor"),
+    (case("peer_extracted.spice").replace("Cw4 g0b VSS 3.4f", "R4 g0b VSS 10"), "a resistor"),
+    (re.sub(r"^Cw.*\n", "", case("peer_extracted.spice"), flags=re.M), "a peer without wiring"),
+    (re.sub(r"^X.*\n", "", case("peer_extracted.spice"), flags=re.M), "a peer without transistors"),
+    (case("peer_extracted.spice").replace(".ends aardec_pd", ""), "a cut-off file"),
+])
+def test_peer_netlist_refuses_anything_but_one_extracted_peer(text, case_name):
+    print(f"refusing {case_name}")
     with pytest.raises(cs.StudyError):
-        cs.peer_capacitors("cg0p g0p 0 5.66f\n", scale=0.3)
+        cs.peer_netlist(text, "case")
+
+
+def test_read_peer_refuses_a_missing_file(tmp_path):
+    with pytest.raises(cs.StudyError, match="no extracted peer"):
+        cs.read_peer(tmp_path / "aardec_pd.spice")
+
+
+def test_study_stops_at_a_missing_peer_before_any_run(tmp_path, monkeypatch):
+    print("starting the study without an extracted peer")
+    ran = []
+    monkeypatch.setattr(cs, "command", lambda *arguments, **options: ran.append(arguments))
+    with pytest.raises(cs.StudyError):
+        cs.study(1, tmp_path / "aardec_pd.spice")
+    assert ran == []
+
+
+def test_bare_peer_drops_the_copies_and_the_schematic():
+    print("turning a deck with copied wiring into one with the bare peer")
+    deck = cs.bare_peer(PEER_DECK)
+    assert "xpeer g0p g1p p0 p1 p2 p3 vpeer 0 aardec_pd\n" in deck
+    assert not re.search(r"^c(g[01]|[0-3])p", deck, flags=re.M)
+    assert ".subckt aardec_pd " not in deck and "CWB0" not in deck
+    assert ".subckt aardec_pdl_load LINE VDD VSS n=64\nCL LINE VSS {n * 1f}\n.ends\n" in deck
+    assert deck.startswith("xbg1p g1s g1p vbench 0 bench_buffer\n* Conventional peer\n")
+    assert deck.endswith("xlp0 p0 vrows 0 aardec_pdl_load n=64\n.subckt aardec_pdl_load LINE VDD VSS n=64\n"
+                         "CL LINE VSS {n * 1f}\n.ends\ntran 100p 218n\n")
+    assert cs.bare_peer(deck) == deck
+
+
+@pytest.mark.parametrize("change, case_name", [
+    (lambda deck: deck.replace("xpeer g0p", "xother g0p"), "a deck without the peer"),
+    (lambda deck: deck + "cwire p2 vrows 1f\n", "a deck with more wiring on a peer line"),
+])
+def test_bare_peer_refuses(change, case_name):
+    print(f"refusing {case_name}")
+    with pytest.raises(cs.StudyError):
+        cs.bare_peer(change(PEER_DECK))
+
+
+def test_with_peer_replaces_any_peer_of_the_cells():
+    peer = cs.peer_netlist(case("peer_extracted.spice"), "case")
+    cells = cs.with_peer(case("crd_study_extracted.spice") + SCHEMATIC_PEER, peer)
+    assert cells.count(".subckt aardec_pd ") == 1 and "cbar0" not in cells
+    assert cs.peer_netlist(cells, "cells") == peer
+    assert ".subckt aardec_crpd G0 PDCR L0 L1 VDD VDDC VSS" in cells
+
+
+def test_calibration_scales_the_peer_wiring_alike():
+    print("scaling the extracted-style peer by 0.3")
+    peer = cs.peer_netlist(case("peer_extracted.spice"), "case")
+    scaled = cs.peer_netlist(cs.scale_extracted(peer, 0.3), "scaled")
+    before, after = cs.net_totals(peer), cs.net_totals(scaled)
+    assert set(after) == set(before)
+    for net, value in before.items():
+        assert after[net] == pytest.approx(0.3 * value, rel=1e-5, abs=0), net
+    assert re.findall(r"^X.*$", scaled, flags=re.M) == re.findall(r"^X.*$", peer, flags=re.M)
 
 
 # Extracted netlists
