@@ -100,5 +100,10 @@ snm-fs-300:
 crd-study:
 	$(PYTHON) benches/crd_study.py --jobs 3 --output doc/runs/recycling_study.txt
 
+# Price the extracted core against the drawn peer with its output inverters narrowed to the deadline
+.PHONY: peer-deadline
+peer-deadline:
+	$(PYTHON) benches/peer_deadline.py --jobs 2
+
 clean:
 	rm -rf build
