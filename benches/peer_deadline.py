@@ -179,8 +179,8 @@ def run_all(jobs, tasks):
 def report(peer_path, results, width):
     print(f"Peer sized for the recycling line's deadline, {SWING:.0%} of the swing within "
           f"{DEADLINE * 1e9:g} ns of the address edge at {DEADLINE_CORNER}")
-    print(f"Peer: {peer_path}, output inverters narrowed at the drawn {DRAWN_PMOS / DRAWN_NMOS:g}:1 ratio, "
-          "core extracted, predecoder bench\n")
+    print(f"Peer: {peer_path}, output inverters narrowed at the drawn {DRAWN_PMOS / DRAWN_NMOS:g}:1 ratio with "
+          "their junctions, wiring as extracted. Core extracted. Predecoder bench, nominal.\n")
     print(f"| PMOS um | NMOS um | delay at {DEADLINE_CORNER}, ns | meets |")
     print("|---------|---------|-----------------|-------|")
     for candidate in WIDTHS:

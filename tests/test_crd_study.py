@@ -91,6 +91,8 @@ CWB0 G0B VSS {cbar0}
 .subckt aardec_pdl_load LINE VDD VSS n=64
 CL LINE VSS {n * 1f}
 .ends
+.subckt aardec_pd_en G0 G1 EN L0 L1 L2 L3 VDD VSS
+.ends
 tran 100p 218n
 """
 
@@ -159,7 +161,8 @@ def test_bare_peer_drops_the_copies_and_the_schematic():
     assert ".subckt aardec_pdl_load LINE VDD VSS n=64\nCL LINE VSS {n * 1f}\n.ends\n" in deck
     assert deck.startswith("xbg1p g1s g1p vbench 0 bench_buffer\n* Conventional peer\n")
     assert deck.endswith("xlp0 p0 vrows 0 aardec_pdl_load n=64\n.subckt aardec_pdl_load LINE VDD VSS n=64\n"
-                         "CL LINE VSS {n * 1f}\n.ends\ntran 100p 218n\n")
+                         "CL LINE VSS {n * 1f}\n.ends\n.subckt aardec_pd_en G0 G1 EN L0 L1 L2 L3 VDD VSS\n"
+                         ".ends\ntran 100p 218n\n")
     assert cs.bare_peer(deck) == deck
 
 
