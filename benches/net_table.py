@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Extracted net capacitance of the recycling core against its budgets"""
+"""Extracted net capacitance of the drawn predecoders against the core's budgets"""
 
 import argparse
 import collections
@@ -31,6 +31,22 @@ BUDGETS = [
     ("CS", "route", "cs", 2.5),
 ]
 
+# Nets of the drawn conventional predecoders, held to the core's budget of the same kind
+PEER_BUDGETS = [
+    ("G0", "route", "g0", 3.0),
+    ("G1", "route", "g1", 3.0),
+    ("G0B", "route", "g0b", 3.0),
+    ("G1B", "route", "g1b", 3.0),
+    ("LB", "decode", "lb", 1.5),
+    ("L", "line", "l", 1.5),
+]
+CELL_BUDGETS = {
+    "aardec_crpd": BUDGETS,
+    "aardec_pd": PEER_BUDGETS + [("NS", "decode", "ns", 0.15)],
+    "aardec_pd_en": PEER_BUDGETS + [("EN", "route", "en", 3.0), ("NA", "decode", "na", 0.15),
+                                    ("NB", "decode", "nb", 0.15)],
+}
+
 
 class TableError(Exception):
     pass
@@ -60,9 +76,9 @@ def instances(kind, key):
     return [key]
 
 
-def table(totals):
+def table(totals, cell="aardec_crpd"):
     rows = []
-    for name, kind, key, budget in BUDGETS:
+    for name, kind, key, budget in CELL_BUDGETS[cell]:
         values = []
         for net in instances(kind, key):
             if net not in totals:
@@ -74,11 +90,12 @@ def table(totals):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", help="extracted aardec_crpd netlist")
+    parser.add_argument("netlist", help="extracted netlist of the cell")
+    parser.add_argument("--cell", choices=sorted(CELL_BUDGETS), default="aardec_crpd")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
-            rows = table(net_totals(handle.read()))
+            rows = table(net_totals(handle.read()), args.cell)
     except (OSError, TableError) as error:
         print(f"net_table: {error}", file=sys.stderr)
         return 1

@@ -91,3 +91,36 @@ def test_main_prints_verdicts(tmp_path, capsys):
     assert "1.00 to 1.50" in gp and "| no " in gp
     x = next(line for line in lines if line.startswith("| X "))
     assert "| yes " in x
+
+
+def peer_netlist(cell):
+    lines = []
+    for _, kind, key, _ in net_table.CELL_BUDGETS[cell]:
+        for net in net_table.instances(kind, key):
+            lines.append(f"Cw{len(lines)} {net} VSS 1f")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("cell", ["aardec_pd", "aardec_pd_en"])
+def test_peer_tables(cell):
+    print(f"checking the table of {cell}")
+    extra = "Cw900 lb2 VSS 1.5f\nCw901 G0B g1 0.5f\n"
+    rows = net_table.table(net_table.net_totals(peer_netlist(cell) + extra), cell)
+    assert row(rows, "LB")[2:] == pytest.approx((1.0, 2.5, 1.5))
+    assert row(rows, "G0B")[3] == row(rows, "G1")[3] == pytest.approx(1.5)
+    assert {r[0] for r in rows} >= {"G0", "G1", "G0B", "G1B", "LB", "L"}
+    assert ("EN" in {r[0] for r in rows}) == (cell == "aardec_pd_en")
+
+
+def test_peer_table_refuses_a_core_netlist():
+    print("checking a netlist of the wrong cell")
+    with pytest.raises(net_table.TableError, match="missing"):
+        net_table.table(net_table.net_totals(netlist()), "aardec_pd")
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    print("checking an unknown cell")
+    path = tmp_path / "cell.spice"
+    path.write_text(peer_netlist("aardec_pd"))
+    with pytest.raises(SystemExit):
+        net_table.main([str(path), "--cell", "nokit_pd"])
