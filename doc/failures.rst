@@ -440,8 +440,8 @@ Figures looked for in the wrong log
 Core redrawn to its budgets
 ---------------------------
 
-Figures in this section come from the extracted core (`signoff extract signoff/aardec_crpd.toml
-aardec_crpd`, `python3 benches/net_table.py` and `signoff sim signoff/aardec_crpd.toml predecoder`),
+Figures in this section come from the extracted core (``signoff extract signoff/aardec_crpd.toml
+aardec_crpd``, ``python3 benches/net_table.py`` and ``signoff sim signoff/aardec_crpd.toml predecoder``),
 with the peer's copies taken from the same extraction. The drawing steps are recorded in
 ``doc/runs/recycling_layout.txt``.
 
@@ -515,3 +515,25 @@ Wiring budgets still missed
   nets need a shorter channel with the tracks outside the rows, which this drawing does not have.
   From their taps beside the latch, PDCR keeps 0.69 fF of coupling to D and 0.57 fF to X, and
   PDCRB 1.29 fF to X, summed over the four lines.
+
+Conventional predecoders drawn
+------------------------------
+
+Figures in this section come from the extracted ``aardec_pd`` and ``aardec_pd_en``
+(``signoff run signoff/aardec_pd.toml`` and ``signoff sim signoff/aardec_crpd.toml predecoder``).
+
+Layout rule misses in the first drawing
+  The first drawing of the two blocks failed DRC on five rules. The p-implants of mirrored PMOS
+  rows were 0.30 um apart across the VDD rail (pSD.b), so each PMOS group's implant now runs across
+  the rail. The 0.3 um NMOS gates came 0.27 um from the p-implant of the VSS tie (pSD.j), so the
+  NMOS row moved up to 0.5 um. Narrow drain pads under Via1 had too little Metal1 (M1.d) and now
+  get a 0.26 x 0.36 um landing. An address track came 0.17 um from the 0.3 um PMOS pads (M1.b),
+  so every channel level moved down by 0.05 um. Two vias 0.4 um apart on the G0 route (M3.b,
+  V1.b, V2.b) were merged by joining the inverter input to the existing feed via with a Metal1 jog.
+
+Previous core against the drawn peer
+  With the drawn peer in place of the copied wiring, the previous drawing of the core gave
+  0.8009 at tt and 0.8103 at ss, over the limit. The drawn peer's complements carry 3.5 and
+  2.5 fF and its decode outputs 1.8 to 1.9 fF, against copies of 8.49, 7.65 and 3.04 fF. The
+  peer therefore landed only together with the core redrawn to its budgets, which gives the
+  figures in ``doc/runs/recycling_layout.txt``.
