@@ -48,32 +48,31 @@ def parameters(text):
 
 
 def narrow_outputs(peer, pmos_width):
-    """The peer with every output inverter at pmos_width over half that NMOS, the drawn ratio."""
+    """The peer with every output inverter at pmos_width over half that NMOS, the drawn ratio.
+
+    The extraction gives each finger of an output device as a device of its own. Where the
+    narrowed fingers would fall below the minimum width, the last fingers of the line are left out
+    and the others share the width.
+    """
     factor = pmos_width / DRAWN_PMOS
     totals = {(line, kind): 0.0 for line in LINES for kind in "np"}
-    lines = []
-    for text in peer.splitlines():
+    groups = {}
+    lines = peer.splitlines()
+    parsed = {}
+    for index, text in enumerate(lines):
         match = re.fullmatch(r"(X\S+ (\S+) \S+ (\S+) \S+ sg13_lv_([np])mos)((?: \S+=\S+)+)", text, flags=re.I)
         outputs = {match.group(2).upper(), match.group(3).upper()} & set(LINES) if match else set()
-        if outputs:
-            if len(outputs) != 1:
-                raise DeadlineError(f"a device joins two lines: {text}")
-            words = dict(parameters(match.group(5)))
-            if "w" not in words:
-                raise DeadlineError(f"an output device has no width: {text}")
-            width = cs.spice_value(words["w"])
-            if width * factor / float(words.get("ng", 1)) < MIN_WIDTH * (1 - 1e-6):
-                raise DeadlineError(f"{pmos_width * 1e6:g} um leaves a finger of {text.split()[0]} "
-                                    f"below {MIN_WIDTH * 1e6:g} um")
-            totals[(outputs.pop(), match.group(4).lower())] += width
-
-            # Scale junction areas and perimeters with the width. A narrow drawn device keeps some
-            # perimeter, so this reads the sized peer's energy low and its ratio high, not low.
-            for key in ("w", "ad", "as", "pd", "ps"):
-                if key in words:
-                    words[key] = f"{cs.spice_value(words[key]) * factor:.6g}"
-            text = match.group(1) + "".join(f" {key}={value}" for key, value in words.items())
-        lines.append(text)
+        if not outputs:
+            continue
+        if len(outputs) != 1:
+            raise DeadlineError(f"a device joins two lines: {text}")
+        words = dict(parameters(match.group(5)))
+        if "w" not in words:
+            raise DeadlineError(f"an output device has no width: {text}")
+        key = (outputs.pop(), match.group(4).lower())
+        totals[key] += cs.spice_value(words["w"])
+        groups.setdefault(key, []).append(index)
+        parsed[index] = (match.group(1), words)
 
     # Check the drawn sizes before trusting the factor
     for (line, kind), width in totals.items():
@@ -81,7 +80,33 @@ def narrow_outputs(peer, pmos_width):
         if abs(width - drawn) > 1e-3 * drawn:
             raise DeadlineError(f"the {kind.upper()}MOS on {line} is {width * 1e6:g} um wide in the peer's "
                                 f"netlist, not the drawn {drawn * 1e6:g} um")
-    return "\n".join(lines) + "\n"
+
+    # Keep as many fingers as the minimum width allows, each at an equal share
+    for key, members in groups.items():
+        target = totals[key] * factor
+        fingers = [parsed[index] for index in members]
+        count = sum(float(words.get("ng", 1)) for _, words in fingers)
+        keep = len(members)
+        while keep > 1 and target / (count * keep / len(members)) < MIN_WIDTH * (1 - 1e-6):
+            keep -= 1
+        for position, index in enumerate(members):
+            head, words = parsed[index]
+            if position >= keep:
+                lines[index] = None
+                continue
+            width = cs.spice_value(words["w"])
+            scale = target / keep / width
+            if width * scale / float(words.get("ng", 1)) < MIN_WIDTH * (1 - 1e-6):
+                raise DeadlineError(f"{pmos_width * 1e6:g} um leaves a finger of {lines[index].split()[0]} "
+                                    f"below {MIN_WIDTH * 1e6:g} um")
+
+            # Scale junction areas and perimeters with the width. A narrow drawn device keeps some
+            # perimeter, so this reads the sized peer's energy low and its ratio high, not low.
+            for name in ("w", "ad", "as", "pd", "ps"):
+                if name in words:
+                    words[name] = f"{cs.spice_value(words[name]) * scale:.6g}"
+            lines[index] = head + "".join(f" {name}={value}" for name, value in words.items())
+    return "\n".join(line for line in lines if line is not None) + "\n"
 
 
 # Measurements

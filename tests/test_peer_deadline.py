@@ -164,3 +164,29 @@ def test_command_fails_on_a_missing_or_garbled_peer(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(pd, "base_runs", lambda jobs: pytest.fail("simulated a bad peer"))
     assert pd.main(["--peer", str(path), "--jobs", "1"]) == 1
     assert "peer_deadline:" in capsys.readouterr().err
+
+
+def test_narrowing_leaves_out_fingers_below_the_minimum():
+    print("narrowing an output inverter drawn as four separate fingers")
+    text = peer()
+    fingered = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"(X\d+) (L\d) (lb\d) (VDD|VSS) (VDD|VSS) (sg13_lv_[np]mos) (.*)", line)
+        if not match:
+            fingered.append(line)
+            continue
+        words = dict(word.split("=") for word in match.group(7).split())
+        for finger in range(4):
+            quarter = {key: f"{cs.spice_value(value) / 4:.6g}" if key in ("w", "ad", "as", "pd", "ps") else value
+                       for key, value in words.items()}
+            fingered.append(f"{match.group(1)}f{finger} {' '.join(match.group(i) for i in range(2, 7))} "
+                            + " ".join(f"{key}={value}" for key, value in quarter.items()))
+    narrowed = devices(pd.narrow_outputs("\n".join(fingered) + "\n", 0.5e-6))
+    outputs = [(nodes, words) for nodes, words in narrowed.values() if {nodes[0], nodes[2]} & set(pd.LINES)]
+    for line in pd.LINES:
+        for kind, total, kept in (("sg13_lv_pmos", 0.5e-6, 3), ("sg13_lv_nmos", 0.25e-6, 1)):
+            widths = [cs.spice_value(words["w"]) for nodes, words in outputs
+                      if nodes[4] == kind and line in (nodes[0], nodes[2])]
+            assert len(widths) == kept
+            assert sum(widths) == pytest.approx(total, rel=1e-5)
+            assert min(widths) >= pd.MIN_WIDTH * (1 - 1e-6)
