@@ -28,6 +28,7 @@ L1, L2, L3, L4, L5, L6 = LEVELS
 # one diffusion (gates X D X D) right of the gap that holds the PDCRB and PDCR routes.
 GATE_X = 4.15           # left edge of the NAND-NOR pair
 SWITCH_GATE_X = 7.0     # GN to S inverter
+SWITCH_P_ROW = 1.8      # its PMOS, brought down to shorten the GN gate
 DRIVER_X = 8.25         # output inverter
 SHARE_X = DRIVER_X + 1.02
 CS_X = SHARE_X + 0.88
@@ -90,7 +91,7 @@ def build_slice(layout):
         n[lower] = slice_.place(Device("nmos", x), N_ROW)
         p[upper] = slice_.place(Device("pmos", x), P_ROW)
     n["MNS"] = slice_.place(Device("nmos", SWITCH_GATE_X), N_ROW)
-    p["MPS"] = slice_.place(Device("pmos", SWITCH_GATE_X, l=0.25), P_ROW)
+    p["MPS"] = slice_.place(Device("pmos", SWITCH_GATE_X, l=0.25), SWITCH_P_ROW)
     n["MNL"] = slice_.place(Device("nmos", DRIVER_X, w=0.6), N_ROW)
     n["MSN"] = slice_.place(Device("nmos", SHARE_X, w=SHARE_W, l=SHARE_L), N_ROW)
     p["MPL"] = slice_.place(Device("pmos", DRIVER_X, w=1.2, ng=2), PITCH - 0.45 - 0.6)
@@ -100,6 +101,7 @@ def build_slice(layout):
     slice_.rail(PITCH, LEFT, VDDC_END)
     slice_.rail(PITCH, VDD_START, RIGHT, ntap=(DRIVER_X + 1.63, DRIVER_X + 2.33))
     draw.box("nwell", NWELL_LEFT, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
+    draw.box("nwell", SWITCH_GATE_X - 0.31, SWITCH_P_ROW, SWITCH_GATE_X + 1.3, NWELL_Y)
 
     # Merge the p-implant of the output inverter with the PMOS row and with its mirror
     draw.box("psd", SWITCH_GATE_X + 0.5, P_ROW - 0.225, DRIVER_X + 1.5, PITCH + 0.3)
@@ -113,6 +115,7 @@ def build_slice(layout):
         x = n[lower].gate_x()
         slice_.poly(x, n[lower].top() - 0.01, p[upper].bottom() + 0.01)
         slice_.contact(x, level)
+    slice_.poly(p["MPS"].gate_x(), L2, p["MPS"].bottom() + 0.01, p["MPS"].l)
 
     # Contact the split gates of the latch input gate
     slice_.gate(n["MTN"], L1)
@@ -131,7 +134,7 @@ def build_slice(layout):
     pads = [GATE_X + 0.15 + 0.57 * index for index in range(5)]
     for x in [0.72, pads[2], pads[4], n["MNS"].pad_x(0), n["MNL"].pad_x(0)]:
         slice_.to_rail(x, N_PAD, 0.0)
-    for x in [0.15, pads[0], pads[2], p["MPS"].x + 0.15]:
+    for x in [0.15, pads[0], pads[2]]:
         slice_.to_rail(x, P_PAD, PITCH)
     for x in [mpl.pad_x(0), mpl.pad_x(2)]:
         slice_.to_rail(x, P_ROW, PITCH)
@@ -209,14 +212,20 @@ def build_slice(layout):
     draw.via1(gn_p, L2)
     draw.hwire("metal1", gn_p, n["MNL"].gate_x(), L2, 0.16, end=0.13)
 
+    # Tie the switch-gate PMOS to VDDC on Metal2, over GP on L5
+    switch_pad = SWITCH_P_ROW + 0.15
+    slice_.strap_via(p["MPS"].x + 0.15, switch_pad)
+    draw.vwire("metal2", p["MPS"].x + 0.15, switch_pad, PITCH)
+    draw.via(1, p["MPS"].x + 0.15, PITCH)
+
     # Join S between the inverter's outputs and run it on L3 to the share switch
     # S stays on Metal2 up to the line strap, since on Metal1 it ran beside GN on L2 for 1.2 um.
     s_n, s_p = n["MNS"].pad_x(1), p["MPS"].x + 0.84
     s_drop = LINE_X - 0.46
     slice_.strap_via(s_n, N_PAD)
-    slice_.strap_via(s_p, P_PAD)
-    draw.vwire("metal2", s_n, N_PAD, P_PAD)
-    draw.box("metal2", s_n - 0.1, P_PAD - 0.105, s_p + 0.145, P_PAD + 0.105)
+    slice_.strap_via(s_p, switch_pad)
+    draw.vwire("metal2", s_n, N_PAD, switch_pad)
+    draw.box("metal2", s_n - 0.1, switch_pad - 0.105, s_p + 0.145, switch_pad + 0.105)
     draw.hwire("metal2", s_n, s_drop, L3)
     draw.via1(s_drop, L3)
     draw.hwire("metal1", s_drop, n["MSN"].gate_x(), L3, 0.16, end=0.13)
