@@ -28,8 +28,12 @@ L1, L2, L3, L4, L5, L6 = LEVELS
 # one diffusion (gates X D X D) right of the gap that holds the PDCRB and PDCR routes.
 GATE_X = 4.15           # left edge of the NAND-NOR pair
 SWITCH_GATE_X = 7.0     # GN to S inverter
+PAIR_P_ROW = 1.4        # PMOS of the NAND-NOR pair, over a short channel
+PAIR_P_PAD = PAIR_P_ROW + 0.15
+X_LEVEL = 1.11          # X gates, contacted in the pair's channel
 SWITCH_P_ROW = 1.8      # its PMOS, brought down to shorten the GN gate
 DRIVER_X = 8.25         # output inverter
+GP_DROP = DRIVER_X + 0.05
 SHARE_X = DRIVER_X + 1.02
 CS_X = SHARE_X + 0.88
 LINE_X = DRIVER_X + 0.66
@@ -89,7 +93,7 @@ def build_slice(layout):
     for index, (lower, upper) in enumerate([("MNP1", "MPP1"), ("MNP2", "MPP2"), ("MNN1", "MPN1"), ("MNN2", "MPN2")]):
         x = GATE_X + 0.57 * index
         n[lower] = slice_.place(Device("nmos", x), N_ROW)
-        p[upper] = slice_.place(Device("pmos", x), P_ROW)
+        p[upper] = slice_.place(Device("pmos", x), PAIR_P_ROW)
     n["MNS"] = slice_.place(Device("nmos", SWITCH_GATE_X), N_ROW)
     p["MPS"] = slice_.place(Device("pmos", SWITCH_GATE_X, l=0.25), SWITCH_P_ROW)
     n["MNL"] = slice_.place(Device("nmos", DRIVER_X, w=0.6), N_ROW)
@@ -101,20 +105,24 @@ def build_slice(layout):
     slice_.rail(PITCH, LEFT, VDDC_END)
     slice_.rail(PITCH, VDD_START, RIGHT, ntap=(DRIVER_X + 1.63, DRIVER_X + 2.33))
     draw.box("nwell", NWELL_LEFT, NWELL_Y, RIGHT - 0.05, PITCH + 0.5)
+    draw.box("nwell", GATE_X - 0.31, PAIR_P_ROW - 0.31, GATE_X + 2.58 + 0.31, NWELL_Y)
     draw.box("nwell", SWITCH_GATE_X - 0.31, SWITCH_P_ROW, SWITCH_GATE_X + 1.3, NWELL_Y)
 
     # Merge the p-implant of the output inverter with the PMOS row and with its mirror
     draw.box("psd", SWITCH_GATE_X + 0.5, P_ROW - 0.225, DRIVER_X + 1.5, PITCH + 0.3)
 
     # Run shared gates straight through the channel, each to its contact level
-    # X takes its gates on L2 and D on L5, with nothing between them in the pair.
-    shared = [("MNA", "MPA", L3), ("MNB", "MPB", L4),
-              ("MNP1", "MPP1", L2), ("MNP2", "MPP2", L5), ("MNN1", "MPN1", L2), ("MNN2", "MPN2", L5),
+    # The pair's PMOS row sits 0.65 um above its NMOS row. X is contacted in that channel and D
+    # above the PMOS row, on the D track.
+    shared = [("MNA", "MPA", L3), ("MNB", "MPB", L4), ("MNP1", "MPP1", X_LEVEL), ("MNN1", "MPN1", X_LEVEL),
               ("MNS", "MPS", L2)]
     for lower, upper, level in shared:
         x = n[lower].gate_x()
         slice_.poly(x, n[lower].top() - 0.01, p[upper].bottom() + 0.01)
         slice_.contact(x, level)
+    for lower, upper in [("MNP2", "MPP2"), ("MNN2", "MPN2")]:
+        slice_.poly(n[lower].gate_x(), n[lower].top() - 0.01, p[upper].bottom() + 0.01)
+        slice_.gate(p[upper], L4)
     slice_.poly(p["MPS"].gate_x(), L2, p["MPS"].bottom() + 0.01, p["MPS"].l)
 
     # Contact the split gates of the latch input gate
@@ -134,15 +142,21 @@ def build_slice(layout):
     pads = [GATE_X + 0.15 + 0.57 * index for index in range(5)]
     for x in [0.72, pads[2], pads[4], n["MNS"].pad_x(0), n["MNL"].pad_x(0)]:
         slice_.to_rail(x, N_PAD, 0.0)
-    for x in [0.15, pads[0], pads[2]]:
-        slice_.to_rail(x, P_PAD, PITCH)
+    slice_.to_rail(0.15, P_PAD, PITCH)
     for x in [mpl.pad_x(0), mpl.pad_x(2)]:
         slice_.to_rail(x, P_ROW, PITCH)
 
     # Cover the series nodes NS, NP1 and NN1
     slice_.series_node(0.72, P_PAD, PITCH)
-    slice_.series_node(pads[1], N_PAD, 0.0)
-    slice_.series_node(pads[3], P_PAD, PITCH)
+    draw.rect("metal1", pads[1], N_PAD, 0.35, 0.26)
+    slice_.series_node(pads[3], PAIR_P_PAD, 0.0)
+
+    # Tie the pair's PMOS sources to VDDC on Metal2, over the D track
+    # The left tie's via sits 0.06 um right of its pad to clear the PDCR tap's Metal2.
+    for x in [pads[0] + 0.06, pads[2]]:
+        slice_.strap_via(x, PAIR_P_PAD)
+        draw.vwire("metal2", x, PAIR_P_PAD, PITCH)
+        draw.via(1, x, PITCH)
 
     # Join D on Metal2: both decoder outputs in the NMOS row, then up the decoder's left edge
     # and over on L6 to the PMOS row
@@ -160,56 +174,50 @@ def build_slice(layout):
         slice_.strap_via(1.86, y)
     draw.vwire("metal2", 1.86, N_PAD, P_PAD)
 
-    # Carry X over the PDCR and PDCRB taps on Metal2, then to its gates on L2
+    # Carry X over the PDCR and PDCRB taps on Metal2, then to its gates in the pair's channel
     # On Metal1 it ran beside the PDCRB tap, with 0.35 fF between the two in each slice.
     x_track = L2 + 0.2
     x_drop = GATE_X - 0.35
     draw.vwire("metal2", 1.86, x_track, x_track)
     draw.hwire("metal2", 1.86, x_drop, x_track)
     draw.via1(x_drop, x_track)
-    draw.box("metal1", x_drop - 0.145, L2 - 0.08, x_drop + 0.145, x_track + 0.105)
-    draw.hwire("metal1", x_drop, n["MNN1"].gate_x(), L2, 0.16, end=0.145)
+    draw.box("metal1", x_drop - 0.145, X_LEVEL - 0.08, x_drop + 0.145, x_track + 0.105)
+    draw.hwire("metal1", x_drop, n["MNN1"].gate_x(), X_LEVEL, 0.16, end=0.145)
 
-    # Run D to its gates on L5, dropping to L4 under the PDCR tap on L6
-    d_down, d_up = 1.515, ROUTE_X["PDCR"] + 0.45
+    # Run D on L4, under the PDCR tap on L6, to its gates above the pair's PMOS row
+    d_down = 1.515
     draw.via1(1.29, L5)
     draw.hwire("metal1", 1.29, d_down, L5, 0.16, end=0.08)
     draw.vwire("metal1", d_down, L4, L5, 0.16, end=0.08)
-    draw.hwire("metal1", d_down, d_up, L4, 0.16, end=0.08)
-    draw.vwire("metal1", d_up, L4, L5, 0.16, end=0.08)
-    draw.hwire("metal1", d_up, n["MNN2"].gate_x(), L5, 0.16, end=0.13)
+    draw.hwire("metal1", d_down, n["MNN2"].gate_x(), L4, 0.16, end=0.13)
 
     # Tap PDCRB and PDCR for their routes
     for name, level in [("PDCRB", L1), ("PDCR", L6)]:
         draw.hwire("metal1", n["MTN"].gate_x(), ROUTE_X[name], level, 0.16, end=0.13)
         slice_.via_stack(ROUTE_X[name], level)
 
-    # Take GP from the NAND's NMOS output up to its PMOS output and over the pair on Metal2
-    # The bend at L4 keeps the strap clear of the PDCR tap, and Metal2 keeps GP off the D track.
+    # Take GP from the NAND's NMOS output to its PMOS output on Metal2
     gp_n, gp_p = pads[0], pads[1]
-    gp_via = pads[4] - 0.48
-    gp_bend = n["MNN2"].gate_x() + 0.405
     slice_.strap_via(gp_n, N_PAD)
-    slice_.strap_via(gp_p, P_PAD)
-    draw.vwire("metal2", gp_n, N_PAD, L4)
-    draw.hwire("metal2", gp_n, gp_via, L4)
-    draw.vwire("metal2", gp_p, L4, P_PAD)
+    draw.hwire("metal2", gp_n, gp_p, N_PAD)
+    draw.vwire("metal2", gp_p, N_PAD, PAIR_P_PAD)
 
-    # Run GP on to the output PMOS on L5, where its fingers meet, away from GN on L2 and S on L3
-    draw.via1(gp_via, L4)
-    draw.hwire("metal1", gp_via, gp_bend, L4, 0.16, end=0.08)
-    draw.vwire("metal1", gp_bend, L4, L5, 0.16, end=0.08)
-    draw.hwire("metal1", gp_bend, mpl.gate_x(0), L5, 0.16, end=0.08)
+    # Carry GP on Metal3 over the pair's ties and S to the output PMOS on L5
+    draw.rect("metal1", gp_p, PAIR_P_PAD, 0.26, 0.35)
+    draw.via12(gp_p, PAIR_P_PAD)
+    draw.hwire("metal3", gp_p, GP_DROP, PAIR_P_PAD)
+    draw.vwire("metal3", GP_DROP, PAIR_P_PAD, L5)
+    draw.via12(GP_DROP, L5)
+    draw.hwire("metal1", GP_DROP, mpl.gate_x(0), L5, 0.16, end=0.08)
 
     # Take GN from the NOR's NMOS output to its PMOS output on Metal2
     gn_n, gn_p = pads[3], pads[4]
     slice_.strap_via(gn_n, N_PAD)
-    slice_.strap_via(gn_p, P_PAD)
+    slice_.strap_via(gn_p, PAIR_P_PAD)
     draw.hwire("metal2", gn_n, gn_p, N_PAD)
-    draw.vwire("metal2", gn_p, N_PAD, P_PAD)
+    draw.vwire("metal2", gn_p, N_PAD, PAIR_P_PAD)
 
-    # Run GN on L2 to the switch-gate inverter and the output NMOS
-    draw.via1(gn_p, L2)
+    # Run GN on L2, just under its PMOS pad, to the switch-gate inverter and the output NMOS
     draw.hwire("metal1", gn_p, n["MNL"].gate_x(), L2, 0.16, end=0.13)
 
     # Tie the switch-gate PMOS to VDDC on Metal2, over GP on L5
