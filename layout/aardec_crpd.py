@@ -152,11 +152,17 @@ def build_slice(layout):
     slice_.series_node(pads[3], PAIR_P_PAD, 0.0)
 
     # Tie the pair's PMOS sources to VDDC on Metal2, over the D track
-    # The left tie's via sits 0.06 um right of its pad to clear the PDCR tap's Metal2.
-    for x in [pads[0] + 0.06, pads[2]]:
-        slice_.strap_via(x, PAIR_P_PAD)
-        draw.vwire("metal2", x, PAIR_P_PAD, PITCH)
-        draw.via(1, x, PITCH)
+    # The left tie's via sits 0.06 um right of its pad, and the tie steps right over the D track,
+    # to keep its Metal2 0.5 um from the PDCR tap's.
+    tie_x, tie_step = pads[0] + 0.06, pads[0] + 0.35
+    slice_.strap_via(tie_x, PAIR_P_PAD)
+    draw.box("metal2", tie_x - 0.1, PAIR_P_PAD - 0.145, tie_x + 0.1, L5 + 0.1)
+    draw.box("metal2", tie_x - 0.1, L5 - 0.1, tie_step + 0.1, L5 + 0.1)
+    draw.box("metal2", tie_step - 0.1, L5 - 0.1, tie_step + 0.1, PITCH + 0.145)
+    draw.via(1, tie_step, PITCH)
+    slice_.strap_via(pads[2], PAIR_P_PAD)
+    draw.vwire("metal2", pads[2], PAIR_P_PAD, PITCH)
+    draw.via(1, pads[2], PITCH)
 
     # Join D on Metal2: both decoder outputs in the NMOS row, then up the decoder's left edge
     # and over on L6 to the PMOS row
