@@ -537,3 +537,53 @@ Previous core against the drawn peer
   2.5 fF and its decode outputs 1.8 to 1.9 fF, against copies of 8.49, 7.65 and 3.04 fF. The
   peer therefore landed only together with the core redrawn to its budgets, which gives the
   figures in ``doc/runs/recycling_layout.txt``.
+
+Line slice with a short channel
+-------------------------------
+
+Figures in this section come from the extracted core (``signoff extract signoff/aardec_crpd.toml
+aardec_crpd``, ``python3 benches/net_table.py`` and ``signoff sim signoff/aardec_crpd.toml predecoder
+--corner tt,ff``) against the drawn peer. Before these steps the core gave 0.7213 at tt and 0.7429
+at ff. The steps are recorded in Drawn recycling predecoder, extracted nets and energy ratio,
+section "Steps against the drawn peer".
+
+Switch-gate PMOS brought down
+  The PMOS of the switch-gate inverter moved from the VDD rail to 1.05 um above its NMOS, with its
+  source on Metal2 to VDDC over GP. Its p-implant first came 0.275 um from the output PMOS's
+  (pSD.b, 0.31 um) with the PMOS at 1.85 um, so it sits at 1.8 um. The 0.25 um strip that carries
+  the longer gate down to GN's contact was first centred on the NMOS gate, 0.06 um left of the PMOS
+  gate's centre, and left a poly notch (Gat.b). It is now centred on the PMOS gate. S fell from
+  1.19 to 1.02 fF, but GN only from 1.56 to 1.54 fF, and the ratio from 0.7213 to 0.7196 at tt and
+  from 0.7429 to 0.7413 at ff. Kept.
+
+NAND-NOR pair over a short channel
+  The pair's PMOS row moved down to 0.65 um above its NMOS row. X is contacted in the channel and
+  D above the PMOS row on L4, so D runs on one level from the latch, the pair's PMOS sources reach
+  VDDC on Metal2 over the D track, and GP crosses to the output PMOS on Metal3. GP's via stack
+  first landed on the bare pad, with 0.061 um² of Metal1 against 0.09 um² (M1.d), and a wider
+  landing then came 0.16 um from the VDDC tie's (M1.b), so GP now lands on an upright 0.26 by
+  0.35 um Metal1. X fell from 2.25 to 2.42 fF to 2.05 to 2.22 fF, D from 2.78 to 3.05 fF to 2.34
+  to 2.61 fF and GN to 1.13 fF, inside its budget. PDCR rose from 3.76 to 4.10 fF, because the
+  left VDDC tie ran 0.215 um from its tap's Metal2, and NP1 rose from 0.13 to 0.17 fF, over its
+  budget of 0.15 fF, because its landing now lies under GP's Metal2 and near the X track. The
+  ratio fell to 0.7165 at tt and 0.7316 at ff. Kept.
+
+VDDC tie beside the PDCR tap
+  The left VDDC tie of the pair now steps 0.29 um right at L5, 0.5 um from the PDCR tap's Metal2.
+  Drawn with end caps, the step first left a 0.17 um space and a 0.09 um notch (M2.b), so it is
+  drawn as three abutting boxes. PDCR fell from 4.10 to 3.82 fF and the ratio to 0.7147 at tt and
+  0.7293 at ff. Kept.
+
+GP join raised off the NP1 landing
+  GP's Metal2 between the NAND's outputs was raised 0.3 um above the NMOS pads, to clear the NP1
+  landing. The vertical to the PMOS output still crosses it, so NP1 rose to 0.18 fF and GP to
+  1.56 fF, and the ratio rose to 0.7149 at tt and 0.7295 at ff. Not kept.
+
+Aim still missed at three corners
+  The final drawing gives 0.7147 tt, 0.7259 ss, 0.7293 ff, 0.7195 sf and 0.7254 fs, so the aim
+  of 0.72 is met at tt and sf only. X (2.05 to 2.22 fF), D (2.34 to 2.61 fF), GP (1.54 fF), NP1
+  (0.17 fF), PDCR (3.82 fF) and PDCRB (3.58 fF) still miss their budgets. X keeps 0.51 fF to D a
+  slice and 0.28 to 0.45 fF to PDCRB. The decoder and the latch input gate still span the 2.3 um
+  between their rows, and X's strap there crosses the PDCRB and PDCR taps. A short channel there
+  would need the decoder's PMOS row moved down with the latch's, and the G0 and G1 taps and the
+  input inverters redrawn to new levels.

@@ -223,7 +223,7 @@ def build_slice(layout):
     draw.hwire("metal2", gn_n, gn_p, N_PAD)
     draw.vwire("metal2", gn_p, N_PAD, PAIR_P_PAD)
 
-    # Run GN on L2, just under its PMOS pad, to the switch-gate inverter and the output NMOS
+    # Run GN on L2, against its PMOS pad, to the switch-gate inverter and the output NMOS
     draw.hwire("metal1", gn_p, n["MNL"].gate_x(), L2, 0.16, end=0.13)
 
     # Tie the switch-gate PMOS to VDDC on Metal2, over GP on L5
