@@ -10,8 +10,8 @@ driven to their rails, so the rising line starts from about half of VDD. The thr
 plain 2-to-4 predecoders, and each row has a NAND4 decoder and a wordline inverter. Every column has
 a PMOS precharge and equalizer, a latch-type sense amplifier, an output latch and a write driver.
 
-The circuit is hand-written SPICE. The recycling predecoder is also drawn on the PDK's PCells and
-is simulated extracted. You simulate the macro as a 16x16 slice (``aardec_slice``), which holds the
+The circuit is hand-written SPICE. The three predecoders are also drawn on the PDK's PCells and are
+simulated extracted. You simulate the macro as a 16x16 slice (``aardec_slice``), which holds the
 16 rows selected by the two low pairs while the upper pairs stay on one code. Every predecoder line
 and bitline in the slice carries the load that it has in the full 256x16 array. A sequencer and a
 Gray address register in SystemVerilog (``aardec_seq``, ``aardec_gray``) drive the slice.
@@ -328,9 +328,8 @@ stability or start-up figure applies.
 Results
 -------
 
-Every figure in this section comes from one of the runs below, made from the project's root at
-the commit that carries this datasheet, unless a table names another run. CI repeats them in its
-whole sign-off.
+Every figure in this section comes from one of the runs below, made from the project's root, unless
+a table names another run.
 
 .. list-table::
    :header-rows: 1
@@ -339,27 +338,27 @@ whole sign-off.
    * - Run
      - Command
    * - S1
-     - ``signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 3``
+     - ``signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 5``
    * - S2
-     - ``signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 3``
-   * - S3
-     - ``signoff run signoff/aardec_crpd.toml --only drc,lvs``
-   * - S4
-     - ``signoff sim signoff/aardec.toml march read leakage --corner tt,ss,ff,sf,fs -j 5``
-   * - S5
-     - ``signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs -j 3``, after
-       ``python3 model/model_bench.py --write-decks`` had copied the harness's new peer wiring
-       into the model's decks (S2's model figures predate that and are not used)
+     - ``signoff run signoff/aardec_crpd.toml --only drc,lvs,lef`` and
+       ``signoff run signoff/aardec_pd.toml --only drc,lvs,lef``
+   * - CI
+     - ``bash .ci/run`` in a clean clone at commit 5f7c453 on 2026-12-24, which ran every
+       configuration whole and ended in SIGNOFF PASS in each. The blocks, benches and
+       configurations have not changed since that commit.
 
-CI runs two configurations of the sign-off.
-``signoff/aardec.toml`` simulates the whole slice and the predecoder benches with ``aardec_crpd``
-extracted from its layout and every other block from its schematic, which carries junction areas
-and estimated wire loads. The sign-off's own table labels these rows "on the schematic" for that
-reason. ``signoff/aardec_crpd.toml`` checks the drawn core alone (DRC, LVS and ``energy_ratio`` on
-the extracted netlist). Every simulation uses ngspice with the PDK's models and one thread per run.
+CI runs three configurations of the sign-off. ``signoff/aardec.toml`` simulates the whole slice,
+the predecoder benches and the model with the three predecoders extracted from their layouts and
+every other block from its schematic, which carries junction areas and estimated wire loads. The
+sign-off's own table labels these rows "on the schematic" for that reason.
+``signoff/aardec_crpd.toml`` checks the drawn recycling predecoder (DRC, LVS, the LEF abstract and
+``energy_ratio`` against the drawn peer, both extracted). ``signoff/aardec_pd.toml`` checks the two
+drawn conventional predecoders (DRC, LVS, the LEF abstracts and one delay row on each block alone).
+Every simulation uses ngspice with the PDK's models and one thread per run.
 
-In the tables, *extracted core* means ``aardec_crpd`` extracted with its peer and line loads from
-their schematics, and *extracted core in the slice* means the whole slice with that core.
+In the tables, *extracted predecoders* means ``aardec_crpd`` and ``aardec_pd`` extracted, with the
+line loads from their schematics, and *extracted predecoders in the slice* means the whole slice
+with all three predecoders extracted.
 
 Function
 ~~~~~~~~
@@ -378,26 +377,26 @@ Function
      - 0 bit errors
      - tt
      - 0 of 512 bits
-     - extracted core in the slice
-     - march, S4
+     - extracted predecoders in the slice
+     - march, CI
    * - pattern
      - 0 bit errors
      - tt, ss, ff, sf, fs
      - 0 of 512 bits at each corner
-     - extracted core in the slice
-     - march, S4
+     - extracted predecoders in the slice
+     - march, CI
    * - read_bits
      - 0 bit errors
      - tt
      - 0 of 32 bits
-     - extracted core in the slice
-     - read, S4
+     - extracted predecoders in the slice
+     - read, CI
    * - DOUT margin (reported)
      - none
      - tt, ss, ff, sf, fs
      - at least 539 mV from VDD/2 at every strobe
-     - extracted core in the slice
-     - march, S4
+     - extracted predecoders in the slice
+     - march, CI
 
 The march writes and reads a checkerboard and its inverse along a Gray-coded consecutive address
 march over the 16 rows, with the access logic in co-simulation. During reads DIN carries the
@@ -419,21 +418,21 @@ Read path
    * - bl_diff
      - at least 100 mV
      - ss at -40 C
-     - 980 mV
-     - extracted core in the slice
-     - read, S4
+     - 979 mV
+     - extracted predecoders in the slice
+     - read, CI
    * - bl_diff
      - at least 100 mV
      - ss at 105 C
      - 943 mV
-     - extracted core in the slice
-     - read, S4
+     - extracted predecoders in the slice
+     - read, CI
    * - read_snm
      - mean minus 3 sigma at least 80 mV, 30 samples
      - tt, ss, ff, sf, fs
      - 154 mV at fs, the worst corner
      - schematic cell
-     - snm, CI at 25fde02
+     - snm, CI
 
 The bitline differential is taken at the rise of SAE on the farthest row, with the other 240 rows
 set against the read. The read SNM is the largest square of the DC butterfly of ``aardec_cell``
@@ -443,11 +442,11 @@ Predecoder energy
 ~~~~~~~~~~~~~~~~~
 
 ``energy_ratio`` is the energy per Gray step of the recycling predecoder (line, control and PDCR
-supplies) over that of the conventional peer (``aardec_pd``) on the same four line loads. The peer's
-nets carry the capacitance of the matching extracted nets of the core. The predecoder bench runs 9
+supplies) over that of the conventional peer (``aardec_pd``) on the same four line loads. Both are
+drawn and simulated extracted, so each carries its own wiring. The predecoder bench runs 9
 consecutive Gray steps, of which 7 change pair 0. ``energy_ratio_random`` is a stretch row, on 16
-steps of seeded random binary codes of the low pair (predecoder_random bench). Both come from the
-extracted core, and both are met at every corner.
+steps of seeded random binary codes of the low pair (predecoder_random bench). Both are met at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -460,22 +459,25 @@ extracted core, and both are met at every corner.
      - sf
      - fs
    * - energy_ratio (at most 0.80)
-     - 0.758
-     - 0.770
-     - 0.770
-     - 0.764
-     - 0.769
+     - 0.715
+     - 0.726
+     - 0.729
+     - 0.720
+     - 0.725
    * - energy_ratio_random (stretch, at most 0.85)
-     - 0.755
-     - 0.768
-     - 0.767
-     - 0.762
-     - 0.767
+     - 0.714
+     - 0.726
+     - 0.729
+     - 0.719
+     - 0.725
 
-``energy_ratio`` comes from S1 and S2, which agree, and ``energy_ratio_random`` from S2. Under
-the 12 mismatch samples of S2 at each corner the ratio stays between 0.754 and 0.777.
+``energy_ratio`` comes from S1 and the CI run, which agree, and ``energy_ratio_random`` from the CI
+run. Under the 12 mismatch samples of the CI run at each corner the ratio stays between 0.712 and
+0.735. At the four crossings of the ranges (slow and cold with best-case passives, fast and hot at
+low supply, fast and cold at high supply, slow and hot at low supply) it is 0.709 to 0.743
+(``doc/runs/crossings.txt``).
 
-The energy per Gray step at tt splits as follows (predecoder bench, extracted core, S1).
+The energy per Gray step at tt splits as follows (predecoder bench, S1).
 
 .. list-table::
    :header-rows: 1
@@ -484,13 +486,19 @@ The energy per Gray step at tt splits as follows (predecoder bench, extracted co
    * - Supply
      - Energy per step (fJ)
    * - Recycling predecoder, line drivers
-     - 73.9
+     - 73.4
    * - Recycling predecoder, control
-     - 38.3
+     - 27.4
    * - Recycling predecoder, PDCR driver
-     - 16.4
+     - 14.1
    * - Conventional peer
-     - 169.9
+     - 160.8
+
+The peer swings its lines faster than the recycling predecoder needs. Its line reaches 90% of its
+swing 0.92 ns after the address at ss, where the recycling line takes 1.30 ns from the fall of
+PDCR against a deadline of 2.5 ns. Against a peer whose output inverters are narrowed to
+0.75/0.375 um, the smallest that still meets that deadline at ss, the ratio is 0.755 tt, 0.765 ss,
+0.784 ff, 0.760 sf and 0.767 fs (a record, not a row, in ``doc/runs/recycling_layout.txt``).
 
 Shared level
 ~~~~~~~~~~~~
@@ -508,9 +516,9 @@ Shared level
    * - share_level
      - 0.40 to 0.60 VDD, 12 samples
      - tt, ss, ff, sf, fs
-     - 0.531 to 0.563 VDD over 60 samples
-     - extracted core
-     - predecoder, S2
+     - 0.530 to 0.561 VDD over 60 samples
+     - extracted predecoders
+     - predecoder, CI
 
 The level is read on each changing line at the fall of PDCR. The lines are chosen from the address
 trace and never from their voltage.
@@ -531,15 +539,15 @@ Power
    * - slice_power
      - at most 450 uW
      - tt, 16 consecutive reads at 50 MHz
-     - 231.5 uW
-     - extracted core in the slice
-     - march, S4
+     - 230.7 uW
+     - extracted predecoders in the slice
+     - march, CI
    * - slice_leakage (stretch)
      - at most 200 nW
      - ff at 105 C
-     - 4061 nW
-     - extracted core in the slice
-     - leakage, S4
+     - 4122 nW
+     - extracted predecoders in the slice
+     - leakage, CI
 
 Energy model
 ~~~~~~~~~~~~
@@ -548,13 +556,13 @@ The Python energy model (``model/aardec_model.py``) prices the whole predecoder 
 change of pair 0 costs C_L VDD (VDD - V_new) plus the recycling control's and the PDCR driver's
 energy, a change of pair 1 or 2 costs C_L VDD² plus its driver's, every access adds the WLE pulse on
 a pair 3 line, and leakage adds P_leak T. Its parameters come from single-event block runs of the
-extracted core, the plain predecoders and one line load at each corner. The model bench compares it
-with the whole predecoder on transistors (extracted core, the other predecoders schematic) on a
+extracted predecoders and one line load at each corner. The model bench compares it
+with the whole predecoder on transistors (all three predecoders extracted) on a
 consecutive trace of 16 steps and a seeded random trace of 13 steps that no parameter run used.
 ``model_error`` is the larger relative error of the energy per step, of the whole predecoder and of
 pair 0 alone, over both traces.
 
-The figures below come from the model bench in S5. The long traces have 100,000 steps:
+The figures below come from the model bench in the CI run. The long traces have 100,000 steps:
 consecutive Gray addresses, seeded random addresses and one repeated address. The ratios compare the recycling pair 0 with the conventional
 peer on the same trace. On the repeated trace neither side switches, so that ratio compares leakage
 alone.
@@ -571,40 +579,40 @@ alone.
      - Ratio, random
      - Ratio, repeated
    * - tt
-     - 381.8
-     - 652.5
-     - 208.1
-     - 0.759
-     - 0.761
-     - 3.262
+     - 365.5
+     - 636.2
+     - 206.0
+     - 0.713
+     - 0.714
+     - 3.826
    * - ss
-     - 311.0
-     - 530.4
-     - 168.4
-     - 0.772
-     - 0.773
-     - 6.412
+     - 299.0
+     - 518.7
+     - 167.6
+     - 0.725
+     - 0.725
+     - 14.244
    * - ff
-     - 476.8
-     - 805.8
-     - 264.4
-     - 0.772
-     - 0.773
-     - 1.552
+     - 457.1
+     - 785.3
+     - 262.6
+     - 0.727
+     - 0.728
+     - 1.357
    * - sf
-     - 305.2
-     - 521.2
-     - 165.8
-     - 0.765
-     - 0.767
-     - 5.195
+     - 292.3
+     - 508.2
+     - 164.4
+     - 0.718
+     - 0.719
+     - 9.554
    * - fs
-     - 310.0
-     - 528.0
-     - 169.1
-     - 0.771
-     - 0.774
-     - 3.962
+     - 296.8
+     - 514.7
+     - 167.5
+     - 0.724
+     - 0.726
+     - 4.131
 
 .. list-table:: Shared level and model error (model)
    :header-rows: 1
@@ -615,30 +623,30 @@ alone.
      - Shared level sigma (VDD)
      - Model error, limit 10 % (%)
    * - tt
-     - 0.530
+     - 0.529
      - 0.0012
-     - 0.81
+     - 0.23
    * - ss
-     - 0.551
-     - 0.0092
-     - 0.72
+     - 0.549
+     - 0.0088
+     - 0.26
    * - ff
-     - 0.532
-     - 0.0010
-     - 0.82
-   * - sf
-     - 0.537
-     - 0.0059
-     - 0.74
-   * - fs
      - 0.531
-     - 0.0015
-     - 0.85
+     - 0.0010
+     - 0.31
+   * - sf
+     - 0.536
+     - 0.0055
+     - 0.23
+   * - fs
+     - 0.529
+     - 0.0014
+     - 0.34
 
 The shared level is that of the line farther from VDD/2 at the end of the share run. A complete
 share between the two line capacitances would end at 0.516 to 0.519 VDD. The sigma comes from the
 threshold mismatch of the two share switches and of the load gates. At ss the model's level plus
-1.6 sigma, the expected highest of 12 samples, gives 0.566 VDD against 0.563 VDD from the
+1.6 sigma, the expected highest of 12 samples, gives 0.563 VDD against 0.561 VDD from the
 predecoder bench's samples. On the repeated trace the recycling pair 0 leaks more than its peer,
 because the selected line's closed switch holds CS near its level and feeds the three idle
 switches.
@@ -693,40 +701,68 @@ signoff/aardec.toml flow``, run for this datasheet, and the CI run printed the s
 Layout and area
 ~~~~~~~~~~~~~~~
 
-Only the recycling predecoder is drawn. Every other block is a schematic, so no area of the whole
-macro is given. Area is reported and not bound by the specification.
+The three predecoders are drawn on the PDK's PCells by ``make layout``, which also writes a LEF
+abstract of each block from the same shapes (``build/lef/``). Every other block is a schematic, so
+no area of the whole macro is given. Area is reported and not bound by the specification. The
+recycling predecoder takes 1.87 times the area of its conventional peer, where the reference
+paper's takes 2.15 times.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 40 30
+   :widths: 22 30 16 16 16
 
-   * - Item
-     - Figure
-     - Source
-   * - ``aardec_crpd`` size
-     - 16.25 x 25.33 um, 411.5 um²
-     - LVS of the drawn core, S3
-   * - DRC
+   * - Block
+     - Size
+     - DRC
+     - LVS
+     - LEF check
+   * - ``aardec_crpd``
+     - 16.25 x 19.36 um, 314.6 um²
      - clean
-     - drawn core, S3
-   * - LVS
      - matched
-     - drawn core, S3
+     - passed
+   * - ``aardec_pd``
+     - 8.70 x 19.36 um, 168.4 um²
+     - clean
+     - matched
+     - passed
+   * - ``aardec_pd_en``
+     - 9.70 x 19.36 um, 187.8 um²
+     - clean
+     - matched
+     - passed
+
+The figures come from S2. Each block is four line slices at a 4.0 um line pitch, every other one
+mirrored so that neighbours share a rail and the n-well, with dummy rows at both ends. The address,
+complement, PDCR and EN routes run on Metal3 straight over the column of gates that they feed, and
+the input inverters sit inside the span of those gates, so every route ends at its last feed.
 
 .. figure:: aardec_crpd_layout.png
    :width: 40%
 
    The drawn recycling predecoder (wells, active, poly and Metal1 to Metal3), drawn by
-   ``layout/plot_layout.py`` from the layout that ``make layout`` writes. One line slice is placed
-   four times in a column, every other one mirrored, with dummy rows at both ends, the input
-   inverters below and the address, PDCR and PDCRB buses on the left.
+   ``layout/plot_layout.py`` from the layout that ``make layout`` writes. PDCR and PDCRB run 1.5 um
+   apart between each line's latch and its NAND-NOR pair, and the NAND-NOR pair sits over a short
+   channel.
+
+.. figure:: aardec_pd_layout.png
+   :width: 25%
+
+   The drawn conventional predecoder ``aardec_pd``, by the same conventions.
+
+.. figure:: aardec_pd_en_layout.png
+   :width: 25%
+
+   The drawn predecoder with enable ``aardec_pd_en``.
 
 Unmet and open rows
 -------------------
 
-Every binding row is met. One stretch row is missed. ``slice_leakage`` is 4061 nW against
+Every binding row is met. One stretch row is missed. ``slice_leakage`` is 4122 nW against
 200 nW, mostly in the 256 cells, because sg13_lv, the PDK's low-voltage core MOS, comes with one
-threshold only.
+threshold only. The plan's aim of 0.72 for ``energy_ratio`` is met at tt and sf and missed by
+0.006 to 0.009 at ss, ff and fs, because six nets of the drawn core stay over their wiring budgets
+(``doc/runs/recycling_layout.txt``). Both stand in ``signoff/pending``.
 
 Plots
 -----
@@ -756,7 +792,7 @@ The butterflies come from an earlier run of ``signoff sim signoff/aardec.toml sn
      - schematic cell
      - read_snm 220 mV (mean minus 3 sigma of 30 samples)
    * - march
-     - extracted core in the slice
+     - extracted predecoders in the slice
      - 0 of 512 bit errors, DOUT margin 599 mV, slice_power 231.5 uW, 48 PDCR pulses
        rising at least 2.51 ns ahead of the change of pair 0 (S4)
 

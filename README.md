@@ -6,7 +6,7 @@ so the address is Gray-coded and the low address pair is decoded by an area-effi
 charge-recycling predecoder. On each step the old and the new predecoder line float, share their
 charge on a common node, and are then driven to their rails, so the rising line starts from about half
 of VDD. The three upper pairs use plain 2-to-4 predecoders. The circuit is hand-written SPICE, the
-recycling predecoder is also drawn on the kit's PCells and extracted, and you
+three predecoders are also drawn on the kit's PCells and extracted, and you
 simulate a 16x16 slice that holds the 16 rows selected by the two low pairs, with every predecoder line
 and bitline carrying the load it has in the full array.
 
@@ -29,36 +29,39 @@ and bitline carrying the load it has in the full array.
 
 ## Results
 
-CI runs two configurations side by side. `signoff/aardec.toml` runs the whole slice and the
-predecoder benches with the recycling core `aardec_crpd` as extracted from its drawing and every
-other block as schematic (hand-written SPICE with junction areas and estimated wire loads). The
-sign-off's own table labels these rows "on the schematic" for that reason. `signoff/aardec_crpd.toml`
-checks the drawn core alone: DRC, LVS and the energy row on the extracted netlist. Every run uses
-ngspice with the kit's models, one thread per run. S1 to S5 in the run column are the runs listed
-below the table, made at the commit that carries these figures. "CI" is the CI run of 2026-12-23 at
-commit 25fde02 (`bash .ci/run` in a clean clone), for the blocks that have not changed since.
-The CI run at commit 7542fdd printed the same values for every row and ended in SIGNOFF PASS in
-both configurations. Records in `doc/runs/` name their own commands.
+CI runs three configurations side by side. `signoff/aardec.toml` runs the whole slice, the
+predecoder benches and the model with the three predecoders as extracted from their drawings and
+every other block as schematic (hand-written SPICE with junction areas and estimated wire loads).
+The sign-off's own table labels these rows "on the schematic" for that reason.
+`signoff/aardec_crpd.toml` checks the drawn recycling predecoder: DRC, LVS, its LEF abstract and the
+energy row against the drawn peer, both extracted. `signoff/aardec_pd.toml` checks the two drawn
+conventional predecoders: DRC, LVS, their LEF abstracts and one delay row on each block alone.
+Every run uses ngspice with the kit's models, one thread per run. S1 and S2 in the run column are
+the runs listed below the table, made at the commit that carries these figures. "CI" is the CI run
+of 2026-12-24 at commit 5f7c453 (`bash .ci/run` in a clean clone), whose blocks, benches and
+configurations have not changed since. Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
 |---|---|---|---|---|---|---|
-| pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted core in the slice | march, S4 | met |
-| pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted core in the slice | march, S4 | met |
-| energy_ratio | at most 0.80 | all five | 0.758 tt, 0.770 ss, 0.770 ff, 0.764 sf, 0.769 fs | extracted core | predecoder, S1 and S2 | met |
-| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.531 to 0.563 VDD over 60 samples | extracted core | predecoder with mismatch, S2 | met |
-| bl_diff | at least 100 mV | ss at -40 and 105 C | 980 mV at -40 C, 943 mV at 105 C | extracted core in the slice | read, S4 | met |
+| pattern_tt | 0 bit errors | tt | 0 of 512 bits, DOUT 599 mV from VDD/2 at worst | extracted predecoders in the slice | march, CI | met |
+| pattern | 0 bit errors | all five | 0 of 512 bits at every corner | extracted predecoders in the slice | march, CI | met |
+| energy_ratio | at most 0.80 | all five | 0.715 tt, 0.726 ss, 0.729 ff, 0.720 sf, 0.725 fs | extracted core against the extracted peer | predecoder, S1 and CI | met |
+| share_level | 0.40 to 0.60 VDD, 12 samples | all five | 0.530 to 0.561 VDD over 60 samples | extracted predecoders | predecoder with mismatch, CI | met |
+| bl_diff | at least 100 mV | ss at -40 and 105 C | 979 mV at -40 C, 943 mV at 105 C | extracted predecoders in the slice | read, CI | met |
 | read_snm | mean minus 3 sigma at least 80 mV, 30 samples | all five | 154 mV at fs, the worst corner | schematic cell | snm with mismatch, CI | met |
-| slice_power | at most 450 uW | tt | 231 uW | extracted core in the slice | march, S4 | met |
-| model_error | at most 10 % | all five | 0.806 tt, 0.717 ss, 0.823 ff, 0.743 sf, 0.853 fs | model against the extracted core with the other predecoders schematic | model, S5 | met |
+| slice_power | at most 450 uW | tt | 231 uW | extracted predecoders in the slice | march, CI | met |
+| model_error | at most 10 % | all five | 0.23 tt, 0.26 ss, 0.31 ff, 0.23 sf, 0.34 fs | model against the extracted predecoders | model, CI | met |
 | logic_failures | 0 | one run | 0 of 103,811 checks and 3,975 reset samples | RTL in Icarus | logic, CI | met |
 | flow_violations | 0 | slow and fast | 0 | routed logic on sg13g2_stdcell | flow, CI | met |
 | flow_setup_slack | at least 0 ns | slow and fast, 5 % derate | 0.626 ns slow, 1.073 ns fast | routed logic | flow, CI | met |
 | flow_hold_slack | at least 0 ns | slow and fast, 5 % derate | 0.111 ns slow, 0.120 ns fast | routed logic | flow, CI | met |
-| model_energy_ratio (own row) | at most 0.80 | all five | 0.759 tt, 0.772 ss, 0.772 ff, 0.765 sf, 0.771 fs | model from block runs of the extracted core | model, S5 | met |
-| read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted core in the slice | read, S4 | met |
-| energy_ratio_random (stretch) | at most 0.85 | all five | 0.755 tt, 0.768 ss, 0.767 ff, 0.762 sf, 0.767 fs | extracted core | predecoder_random, S2 | met |
-| slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4061 nW | extracted core in the slice | leakage, S4 | missed |
-| DRC, LVS of aardec_crpd | zero errors, match | | clean, matched, 411.5 um² | drawn core | S3 | met |
+| model_energy_ratio (own row) | at most 0.80 | all five | 0.713 tt, 0.725 ss, 0.727 ff, 0.718 sf, 0.724 fs | model from block runs of the extracted predecoders | model, CI | met |
+| read_bits (own row) | 0 bit errors | tt | 0 of 32 bits | extracted predecoders in the slice | read, CI | met |
+| line_delay of `aardec_pd` (own row) | at most 2.5 ns | all five | 0.580 tt, 0.912 ss, 0.435 ff, 0.737 sf, 0.774 fs | drawn block, extracted | pd_line, CI | met |
+| en_delay of `aardec_pd_en` (own row) | at most 1.25 ns | all five | 0.538 tt, 0.857 ss, 0.408 ff, 0.680 sf, 0.691 fs | drawn block, extracted | pd_en_line, CI | met |
+| energy_ratio_random (stretch) | at most 0.85 | all five | 0.714 tt, 0.726 ss, 0.729 ff, 0.719 sf, 0.725 fs | extracted predecoders | predecoder_random, CI | met |
+| slice_leakage (stretch) | at most 200 nW | ff, 105 C | 4122 nW | extracted predecoders in the slice | leakage, CI | missed |
+| DRC, LVS and LEF of the three predecoders | zero errors, match, passed | | clean, matched, passed | drawn blocks | S2 and CI | met |
 
 The march writes and reads a checkerboard and its inverse along a Gray-coded consecutive address
 march over the 16 rows, with the logic in co-simulation. DOUT is strobed at the end of phase 2 of
@@ -67,26 +70,30 @@ output latch or a write on a read shows as bit errors. DOUT stays at least 539 m
 every strobe. The sequencer raises PDCR only ahead of an access whose address changes pair 0, so
 the march sees 48 PDCR pulses.
 
-The energy row is met on the extracted core at every corner, with 0.030 to spare at ss. At tt
-the recycling predecoder takes 128.7 fJ per step (73.9 fJ on the line supply, 38.3 fJ of control
-and 16.4 fJ in the PDCR driver) against the peer's 169.9 fJ with the same wiring on its own
-nets (S1). Each line driver holds its decoded value on a dynamic latch node while PDCR is high, and
-its share switch gate is the inverse of its NMOS pre-driver, NOR(X, D), so only the new line's
-switch closes and only five nets rise per changing step. The circuit was chosen by a study of six
-candidates on the schematic with budget wiring (`make crd-study`, `doc/runs/recycling_study.txt`),
-and its drawing, attempts and net table are in `doc/failures.rst` and `doc/runs/recycling_layout.txt`.
+The energy row is met at every corner with the recycling predecoder and its conventional peer
+both drawn and extracted, with 0.071 to spare at the worst corner (ff). At tt the recycling
+predecoder takes 114.9 fJ per step (73.4 fJ on the line supply, 27.4 fJ of control and 14.1 fJ in
+the PDCR driver) against the peer's 160.8 fJ (S1). At the four crossings of the corner ranges the
+ratio is 0.709 to 0.743 (`doc/runs/crossings.txt`). The plan aimed at 0.72 at the five corners,
+which is met at tt and sf only. Six nets of the core stay over their wiring budgets, and
+`doc/runs/recycling_layout.txt` names them and prices them at 0.023 of the ratio at ff. The peer
+swings its line within 0.92 ns at ss, faster than the 2.5 ns that the recycling line needs. Against
+a peer narrowed to that deadline the ratio is 0.755 to 0.784 (the same record).
 
-The runs named S1 to S5 were made at the commit that carries these figures, from the project's root.
-S2 also ran the model bench, but with a peer deck that still held the previous drawing's wiring, so
-the model's figures come from S5, run after `python3 model/model_bench.py --write-decks`.
+Each line driver holds its decoded value on a dynamic latch node while PDCR is high, and its share
+switch gate is the inverse of its NMOS pre-driver, NOR(X, D), so only the new line's switch closes
+and only five nets rise per changing step. The circuit was chosen by a study of six candidates on
+the schematic with budget wiring (`make crd-study`, `doc/runs/recycling_study.txt`, run against the
+earlier copied peer wiring), and its drawings, attempts and net tables are in `doc/failures.rst` and
+`doc/runs/recycling_layout.txt`.
+
+The runs named S1 and S2 were made at the commit that carries these figures, from the project's
+root.
 
 | run | command |
 |---|---|
-| S1 | `signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 3` |
-| S2 | `signoff sim signoff/aardec.toml predecoder predecoder_random model --corner tt,ss,ff,sf,fs -j 3` |
-| S3 | `signoff run signoff/aardec_crpd.toml --only drc,lvs` |
-| S4 | `signoff sim signoff/aardec.toml march read leakage --corner tt,ss,ff,sf,fs -j 5` |
-| S5 | `signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs -j 3` |
+| S1 | `signoff sim signoff/aardec_crpd.toml predecoder --corner tt,ss,ff,sf,fs -j 5` |
+| S2 | `signoff run signoff/aardec_crpd.toml --only drc,lvs,lef` and `signoff run signoff/aardec_pd.toml --only drc,lvs,lef` |
 
 The slice leakage at ff and 105 C is 20 times the stretch row. The cells are built from sg13_lv,
 the kit's low-voltage core MOS, which comes with one threshold only.
@@ -101,9 +108,10 @@ C_L VDD (VDD - V_new) plus the control and PDCR energy, a change of an upper pai
 driver's, and every access adds the WLE pulse on a pair 3 line and the leakage over 20 ns. The bench
 (`model/model_bench.py`) compares the model with the whole predecoder on transistors on a consecutive
 and a random trace that no parameter run used, and prices consecutive, random and repeated traces
-of 100,000 steps. At tt the whole predecoder takes 381.8 fJ per step on consecutive addresses,
-652.5 fJ on random ones and 208.1 fJ on a repeated one (model, S5). The model prices the recycling
-pair 0 at 0.759 of its peer at tt, 0.001 to 0.002 above the transistor energy_ratio at every corner.
+of 100,000 steps. Every predecoder in these runs is extracted from its drawing. At tt the whole
+predecoder takes 365.5 fJ per step on consecutive addresses, 636.2 fJ on random ones and 206.0 fJ on
+a repeated one (model, CI). The model prices the recycling pair 0 at 0.713 of its peer at tt, 0.001
+to 0.002 below the transistor energy_ratio at every corner.
 
 `rtl/aardec_logic.sv` wires the Gray address register and the four-phase sequencer. Its testbench
 (`tb/aardec_logic_tb.sv`) checks every half phase against a reference model of the access table
@@ -120,14 +128,26 @@ named runs.
 
 ![Drawn recycling predecoder](doc/aardec_crpd_layout.png)
 
-`layout/aardec_crpd.py` draws the recycling predecoder with klayout.db and the kit's PCells, and
-`make layout` writes `build/gds/aardec_crpd.gds`. Each line slice is one NMOS row and one PMOS row
-4 um apart with Metal1 tracks between them, and the four slices are stacked with every other one
-mirrored, so that neighbours share a rail and the n-well. Dummy rows close the stack at both ends
-and the input inverters sit below it. The address, PDCR and PDCRB buses run vertically on Metal3
-left of the slices, 1 um apart, with no address beside its complement and PDCR away from PDCRB, and
-each ends at its last feed. CS runs on Metal2 over the switches. The core measures 16.25 um wide
-and 411.5 um² (S3). `layout/plot_layout.py` makes the picture from the GDS.
+`layout/aardec_crpd.py` draws the recycling predecoder and `layout/aardec_pd.py` the two
+conventional predecoders, `aardec_pd` and `aardec_pd_en`, with klayout.db, the kit's PCells and the
+shared helpers of `layout/aardec_layout.py`. `make layout` writes the GDS of each block to
+`build/gds/` and its LEF abstract, written from the same shapes, to `build/lef/`. Each block is four
+line slices at a 4.0 um line pitch, every other one mirrored so that neighbours share a rail and the
+n-well, with dummy rows at both ends. The address, complement, PDCR and EN routes run on Metal3
+straight over the column of gates that they feed, and the input inverters sit inside the span of
+those gates, so every route ends at its last feed. In the recycling predecoder, PDCR and PDCRB run
+1.5 um apart between each line's latch and its NAND-NOR pair, and that pair sits over a short
+channel. `doc/runs/recycling_layout.txt` gives the extracted net tables of all three blocks and the
+drawing steps, and `layout/plot_layout.py` makes the pictures from the GDS.
+
+| block | size | area | DRC | LVS | LEF check |
+|---|---|---|---|---|---|
+| `aardec_crpd` | 16.25 x 19.36 um | 314.6 um² | clean | matched | passed |
+| `aardec_pd` | 8.70 x 19.36 um | 168.4 um² | clean | matched | passed |
+| `aardec_pd_en` | 9.70 x 19.36 um | 187.8 um² | clean | matched | passed |
+
+The figures come from S2. The recycling predecoder takes 1.87 times the area of its conventional
+peer, where the reference paper's takes 2.15 times. Area is reported and not bound.
 
 ## Planted faults
 
@@ -135,13 +155,17 @@ and 411.5 um² (S3). `layout/plot_layout.py` makes the picture from the GDS.
 |---|---|---|---|
 | `tests/faults/dout_unlatched.patch` | aardec | DOUT taken straight from the sense amplifier | `read_bits` |
 | `tests/faults/layout_share_open.patch` | aardec_crpd | line 0's share switch left off the CS bus in the drawing alone | LVS |
-| `tests/faults/gp_on_decode.patch` | aardec_crpd, aardec | both inputs of the PMOS pre-driver NAND on D, in the drawing and the schematic, so the new line's PMOS turns on during the share | `energy_ratio` in both configurations (1.162 to 1.178 at the five corners in aardec_crpd) |
-| `tests/faults/gp_on_decode.patch`, second entry | aardec | the same slip, seen through the model's parameter runs | `model_energy_ratio` |
+| `tests/faults/gp_on_decode.patch` | aardec_crpd, aardec | both inputs of the PMOS pre-driver NAND on D, in the drawing and the schematic, so the new line's PMOS turns on during the share | `energy_ratio` in both configurations (1.127 to 1.152 at the five corners in aardec_crpd) |
+| `tests/faults/gp_on_decode.patch`, second entry | aardec | the same slip, seen through the model's parameter runs | `model_energy_ratio` (1.124 to 1.146) |
 | `tests/faults/pdcr_late.patch` | aardec | the PDCR decision taken an access late, from the access being started | `logic_failures` |
 
-The fault figures come from `signoff run signoff/aardec_crpd.toml --only faults -j 2`.
+The fault figures come from the CI run named under Results. The drawn conventional predecoders carry
+no planted fault of their own. A slip in their drawing meets DRC, LVS and their delay rows in
+`signoff/aardec_pd.toml`.
 
-Open items, all listed in `signoff/pending`: the leakage stretch row.
+Open items, all listed in `signoff/pending`: the leakage stretch row, and the plan's aim of 0.72 for
+the energy ratio, missed at ss, ff and fs, with the six core nets that stay over their wiring
+budgets.
 
 ## Running it
 
@@ -178,29 +202,30 @@ its budget (`doc/runs/recycling_layout.txt`).
 
 ## Run times
 
-Time of one run of each bench, from the run folders of the CI run at commit 7542fdd on 8 cores,
-which carries the figures above and in which both configurations ended in SIGNOFF PASS. The two
-configurations run side by side, `signoff/aardec.toml` with seven runs at once. Every ngspice run
-has one thread, so its wall time is its CPU time. The rows marked 25fde02 come from the CI run at
-that commit, since those benches have not changed. The flow uses two threads, and its CPU time
-(user and system) was taken from a run of `signoff sim signoff/aardec.toml flow` outside CI.
+Time of one run of each bench, from the run folders of the CI run at commit 5f7c453 on 8 cores, in
+which all three configurations ended in SIGNOFF PASS. The three configurations run side by side,
+`signoff/aardec.toml` with seven runs at once, `signoff/aardec_crpd.toml` with two and
+`signoff/aardec_pd.toml` with one, so the short runs early in CI share the cores. Every ngspice run
+has one thread, so its wall time is its CPU time. The flow uses two threads, and its CPU time (user
+and system) was taken from a run of `signoff sim signoff/aardec.toml flow` outside CI.
 
 | bench | run | time per run | CPU time per run | runs in CI |
 |---|---|---|---|---|
-| march | one corner, 1312 ns of the whole slice | 38 to 42 min | the same | 5 |
-| read | one corner and temperature, 112 ns of the whole slice | 4.1 to 4.5 min | the same | 3, and 1 more for the fault |
-| predecoder | one corner or sample, 9 Gray steps | 12 to 24 s | the same | 65 in aardec, 5 in aardec_crpd, 5 more in each for the pre-driver fault |
-| predecoder_random | one corner, 16 steps | 24 to 30 s | the same | 5 |
-| snm (25fde02) | one sample | below 1 s | the same | 150 (30 samples at each corner) |
-| leakage | ff, 500 ns idle | 84 s | the same | 1 |
-| model | one corner, six decks in turn | 112 to 133 s | the same | 5, and 5 more for its fault |
-| logic (25fde02) | both testbenches in Icarus | below 1 s | below 1 s | 1, and 1 more for its fault |
-| flow (25fde02) | synthesis to routing and timing at two corners | 66 s | about 101 s | 1 |
-| DRC, LVS and extraction of aardec_crpd | the drawn core | about 30 s | the same | 1, and 1 more for each fault |
+| march | one corner, 1312 ns of the whole slice | 32 to 35 min | the same | 5 |
+| read | one corner and temperature, 112 ns of the whole slice | 3.1 to 3.4 min | the same | 3, and 1 more for the fault |
+| predecoder | one corner or sample, 9 Gray steps | 11 to 32 s | the same | 65 in aardec, 5 in aardec_crpd, 5 more in each for the pre-driver fault |
+| predecoder_random | one corner, 16 steps | 21 to 29 s | the same | 5 |
+| snm | one sample | below 1 s | the same | 150 (30 samples at each corner) |
+| leakage | ff, 500 ns idle | 63 s | the same | 1 |
+| model | one corner, six decks in turn | 112 to 132 s | the same | 5, and 5 more for its fault |
+| pd_line, pd_en_line | one corner, the drawn block on its line loads | 8 to 67 s | the same | 5 each |
+| logic | both testbenches in Icarus | 2 s | below 2 s | 1, and 1 more for its fault |
+| flow | synthesis to routing and timing at two corners | 99 s | about 101 s | 1 |
+| DRC, LVS, LEF and extraction | each drawn block | about 40 s | the same | 1, and 1 more for each fault of the core |
 | column, sense_offset, share, ctrl, droop | design benches outside CI | not timed here | | 0 |
 
-The whole CI run took 52 min 43 s of wall time, most of it the five marches side by side (the
-aardec spec check took 43 min and its four faults 9 min).
+The whole CI run took 46 min 4 s of wall time, most of it the five marches side by side (the
+aardec spec check took 35.5 min and its four faults 9.4 min).
 
 ## Documents
 
