@@ -3,7 +3,7 @@
 .include $ROOT/benches/bench_buffer.spice
 .include $ROOT/benches/predecoder_harness.spice
 
-* Peer and line loads, which stay schematic beside the drawn core
+* Peer and line loads; the peer is simulated from its drawing, extracted, in place of this schematic
 .include $ROOT/spice/aardec_pd.spice
 .include $ROOT/spice/aardec_pdl_load.spice
 

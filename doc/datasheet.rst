@@ -344,8 +344,8 @@ a table names another run.
        ``signoff run signoff/aardec_pd.toml --only drc,lvs,lef``
    * - CI
      - ``bash .ci/run`` in a clean clone at commit 5f7c453 on 2026-12-24, which ran every
-       configuration whole and ended in SIGNOFF PASS in each. The blocks, benches and
-       configurations have not changed since that commit.
+       configuration whole and ended in SIGNOFF PASS in each. Since that commit the
+       blocks, benches and configurations have changed in comments only.
 
 CI runs three configurations of the sign-off. ``signoff/aardec.toml`` simulates the whole slice,
 the predecoder benches and the model with the three predecoders extracted from their layouts and

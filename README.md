@@ -37,9 +37,9 @@ The sign-off's own table labels these rows "on the schematic" for that reason.
 energy row against the drawn peer, both extracted. `signoff/aardec_pd.toml` checks the two drawn
 conventional predecoders: DRC, LVS, their LEF abstracts and one delay row on each block alone.
 Every run uses ngspice with the kit's models, one thread per run. S1 and S2 in the run column are
-the runs listed below the table, made at the commit that carries these figures. "CI" is the CI run
-of 2026-12-24 at commit 5f7c453 (`bash .ci/run` in a clean clone), whose blocks, benches and
-configurations have not changed since. Records in `doc/runs/` name their own commands.
+the runs listed below the table. "CI" is the CI run
+of 2026-12-24 at commit 5f7c453 (`bash .ci/run` in a clean clone). Since that commit the blocks,
+benches and configurations have changed in comments only. Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
 |---|---|---|---|---|---|---|
@@ -87,8 +87,7 @@ the schematic with budget wiring (`make crd-study`, `doc/runs/recycling_study.tx
 earlier copied peer wiring), and its drawings, attempts and net tables are in `doc/failures.rst` and
 `doc/runs/recycling_layout.txt`.
 
-The runs named S1 and S2 were made at the commit that carries these figures, from the project's
-root.
+The runs named S1 and S2 were made at commit 5f7c453, from the project's root.
 
 | run | command |
 |---|---|
