@@ -95,6 +95,32 @@ to VDD.
      - supply
      - Ground.
 
+The drawn conventional predecoders are cells of their own too. ``aardec_pd`` decodes pairs 1 and 2,
+and ``aardec_pd_en`` decodes pair 3 with WLE on EN, so that no line of pair 3 rises while WLE is low.
+
+.. list-table:: ``aardec_pd`` and ``aardec_pd_en``
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - G0, G1
+     - input
+     - Address pair, low bit on G0.
+   * - EN
+     - input
+     - ``aardec_pd_en`` only. Line enable, WLE in the slice.
+   * - L0 to L3
+     - output
+     - Predecoder lines. Line k is high on code k (and EN high).
+   * - VDD, VSS
+     - supply
+     - Supply and ground.
+
+Every drawn block comes with a LEF abstract (``build/lef/``), whose pins lie on the labelled metal of
+the drawing and whose other metal is obstruction.
+
 The access logic is two synthesizable modules, which ``aardec_logic`` wires together (ports clk,
 reset, address, write, start, gray, pdcr, wle, preb, sae and we). If you use the modules on their
 own, connect ``start`` of the sequencer to ``load`` of the address register, and ``pair0_change`` of
@@ -319,8 +345,8 @@ Every result below is given at the five corners of the specification.
      - typical
      - 1.0, 1.0
 
-The wire scales apply to the estimated wire loads of the schematic blocks. The drawn core carries
-its extracted wiring instead.
+The wire scales apply to the estimated wire loads of the schematic blocks. The drawn predecoders
+carry their extracted wiring instead.
 
 No block is a feedback amplifier or self-biased. The sense amplifier is a regenerative latch, so no
 stability or start-up figure applies.
@@ -767,13 +793,15 @@ threshold only. The plan's aim of 0.72 for ``energy_ratio`` is met at tt and sf 
 Plots
 -----
 
-The plots are drawn by ``doc/plots.py`` from run folders. The shared level comes from P1, a run
-of the predecoder bench at tt with the 12 mismatch samples of its row
-(``signoff sim signoff/aardec.toml predecoder --corner tt --samples 12 -j 2``), the march from the
-tt corner of S4, kept in a folder of its own because the script takes one corner, and the
-energies by trace from S5::
+The plots are drawn by ``doc/plots.py`` from run folders, each copied out of ``build/signoff/``
+under its own name after its run. The shared level comes from P1, a run of the predecoder bench at
+tt with the 12 mismatch samples of its row
+(``signoff sim signoff/aardec.toml predecoder --corner tt --samples 12 -j 3``), the energies by trace
+from P2 (``signoff sim signoff/aardec.toml model --corner tt,ss,ff,sf,fs -j 4``), and the march
+from P3 (``signoff sim signoff/aardec.toml march --corner tt``), all at the commit that carries this
+datasheet::
 
-   python3 doc/plots.py --predecoder P1 --march S4 --model S5 --out doc
+   python3 doc/plots.py --predecoder P1 --model P2 --march P3 --out doc
 
 The butterflies come from an earlier run of ``signoff sim signoff/aardec.toml snm --corner tt``
 (30 mismatch samples), since the cell has not changed. The runs gave the figures below.
@@ -786,18 +814,17 @@ The butterflies come from an earlier run of ``signoff sim signoff/aardec.toml sn
      - Source
      - Figures at tt
    * - predecoder
-     - extracted core
-     - energy_ratio 0.7575 without mismatch, share_level 0.531 to 0.534 VDD over 12 samples (P1)
+     - extracted predecoders
+     - energy_ratio 0.7147 without mismatch, share_level 0.530 to 0.533 VDD over 12 samples (P1)
    * - snm
      - schematic cell
      - read_snm 220 mV (mean minus 3 sigma of 30 samples)
    * - march
      - extracted predecoders in the slice
-     - 0 of 512 bit errors, DOUT margin 599 mV, slice_power 231.5 uW, 48 PDCR pulses
-       rising at least 2.51 ns ahead of the change of pair 0 (S4)
+     - 0 of 512 bit errors, DOUT margin 599 mV, slice_power 230.7 uW, 48 PDCR pulses
+       rising at least 2.52 ns ahead of the change of pair 0 (P3)
 
-``--model`` adds ``energy_by_trace.png`` from the run of the model bench at the five corners
-named in *Energy model*.
+The model's figures in P2 equal those of the CI run given in *Energy model*.
 
 .. figure:: energy_by_trace.png
 
@@ -807,7 +834,7 @@ named in *Energy model*.
 
 .. figure:: share_level.png
 
-   Shared level at tt with 12 mismatch samples, extracted core (predecoder bench). The left panel
+   Shared level at tt with 12 mismatch samples, extracted predecoders (predecoder bench). The left panel
    shows the four pair 0 lines of the run without mismatch, and the right panel the level of
    every changing line at the PDCR fall against the limits.
 
@@ -818,7 +845,7 @@ named in *Energy model*.
 
 .. figure:: march.png
 
-   Eight accesses of the march at tt, extracted core in the slice (march bench). The last two
+   Eight accesses of the march at tt, extracted predecoders in the slice (march bench). The last two
    writes of the first pass and the first six reads are labelled with W or R and their row in
    Gray code. PDCR rises only ahead of the accesses that change pair 0, and the dotted lines mark
    the strobes of the reads.

@@ -37,9 +37,9 @@ The sign-off's own table labels these rows "on the schematic" for that reason.
 energy row against the drawn peer, both extracted. `signoff/aardec_pd.toml` checks the two drawn
 conventional predecoders: DRC, LVS, their LEF abstracts and one delay row on each block alone.
 Every run uses ngspice with the kit's models, one thread per run. S1 and S2 in the run column are
-the runs listed below the table. "CI" is the CI run
-of 2026-12-24 at commit 5f7c453 (`bash .ci/run` in a clean clone). Since that commit the blocks,
-benches and configurations have changed in comments only. Records in `doc/runs/` name their own commands.
+the runs listed below the table. "CI" is the CI run of 2026-12-24 at commit 5f7c453 (`bash .ci/run`
+in a clean clone). Since that commit the blocks, benches and configurations have changed in
+comments only. Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
 |---|---|---|---|---|---|---|
@@ -147,6 +147,8 @@ drawing steps, and `layout/plot_layout.py` makes the pictures from the GDS.
 
 The figures come from S2. The recycling predecoder takes 1.87 times the area of its conventional
 peer, where the reference paper's takes 2.15 times. Area is reported and not bound.
+
+<img src="doc/aardec_pd_layout.png" alt="Drawn aardec_pd" width="30%"> <img src="doc/aardec_pd_en_layout.png" alt="Drawn aardec_pd_en" width="30%">
 
 ## Planted faults
 
