@@ -6,7 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aardec_layout import Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
+from aardec_layout import (Cell, Device, Drawing, build_dummy, move_to_origin, nm, slice_trans,  # noqa: E402
+                           slice_y, write_lef)
 
 # Share switch, kept equal to wsw and lsw of spice/aardec_crd.spice
 SHARE_W = 1.05
@@ -320,27 +321,6 @@ def low_tap(draw, x, y):
     draw.rect("metal3", x, y, 0.21, 0.29)
 
 
-# End dummies, so that the outer slices see the same neighbours as the inner ones
-
-def build_dummy(layout):
-    dummy = Cell(layout, "aardec_crpd_dummy")
-    draw = dummy.draw
-    dummy.rail(1.5, LEFT, RIGHT, ptap=(LEFT + 0.1, PTAP_END))
-    xs = [0.57 * index for index in range(16)]
-    for x in xs:
-        device = dummy.place(Device("nmos", x), N_ROW)
-        dummy.poly(device.gate_x(), device.top() - 0.01, 1.0)
-    for x in xs + [xs[-1] + 0.57]:
-        dummy.to_rail(x + 0.15, N_PAD, 0.0)
-
-    # Tie the gates with a bar contacted past the last device
-    end = xs[-1] + 1.2
-    draw.box("gatpoly", xs[0] + 0.37, 1.0 - 0.065, end, 1.0 + 0.065)
-    dummy.contact(end, 1.0, upright=True)
-    dummy.to_rail(end, 1.0, 1.5)
-    return dummy.cell
-
-
 PINS = {"G0": ("INPUT", "SIGNAL"), "G1": ("INPUT", "SIGNAL"), "PDCR": ("INPUT", "SIGNAL"),
         "L0": ("OUTPUT", "SIGNAL"), "L1": ("OUTPUT", "SIGNAL"), "L2": ("OUTPUT", "SIGNAL"),
         "L3": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VDDC": ("INOUT", "POWER"),
@@ -362,23 +342,19 @@ def main():
         "G0": build_inverter(layout, "aardec_crpd_inv_g0", L5, L3),
         "G1": build_inverter(layout, "aardec_crpd_inv_g1", G1_IN, G1_OUT),
     }
-    dummy_cell = build_dummy(layout)
+    dummy_cell = build_dummy(layout, "aardec_crpd_dummy", 0.0, 16, (LEFT, RIGHT), (LEFT + 0.1, PTAP_END), N_ROW)
 
     print("placing four slices")
     top = layout.create_cell("aardec_crpd")
     draw = Drawing(layout, top)
     top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Trans.M0, 0, 0)))
     for k in range(4):
-        if k % 2:
-            trans = db.Trans(db.Trans.M0, 0, nm((k + 1) * PITCH))
-        else:
-            trans = db.Trans(0, nm(k * PITCH))
-        top.insert(db.CellInstArray(slice_cell.cell_index(), trans))
+        top.insert(db.CellInstArray(slice_cell.cell_index(), slice_trans(k, PITCH)))
     stack_top = 4 * PITCH
     top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(0, nm(stack_top))))
 
     def at(k, y):
-        return (k + 1) * PITCH - y if k % 2 else k * PITCH + y
+        return slice_y(k, y, PITCH)
 
     # Feed the decoder inputs from the routes, line k on code k of G1 G0
     taps = {name: [] for name in ROUTE_X}
@@ -402,11 +378,7 @@ def main():
     placements = [("G0", 1, INVERTER_X), ("G1", 2, INVERTER_X)]
     for source, k, x0 in placements:
         cell, (in_x, in_level), (out_x, out_level) = inverters[source]
-        if k % 2:
-            trans = db.Trans(db.Trans.M0, nm(x0), nm((k + 1) * PITCH))
-        else:
-            trans = db.Trans(nm(x0), nm(k * PITCH))
-        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        top.insert(db.CellInstArray(cell.cell_index(), slice_trans(k, PITCH, x=x0)))
         in_y, out_y = at(k, in_level), at(k, out_level)
         output = source + "B"
         draw.hwire("metal1", x0 + in_x, ROUTE_X[source], in_y, 0.16, end=0.13)

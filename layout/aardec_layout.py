@@ -173,6 +173,43 @@ class Cell:
                 draw.rect("cont", x, y, 0.16, 0.16)
 
 
+# Slice stack
+
+def slice_trans(k, pitch, base=0.0, x=0.0):
+    """Placement of slice k in a stack from base, every odd slice mirrored onto its neighbour's rail."""
+    if k % 2:
+        return db.Trans(db.Trans.M0, nm(x), nm(base + (k + 1) * pitch))
+    return db.Trans(nm(x), nm(base + k * pitch))
+
+
+def slice_y(k, y, pitch, base=0.0):
+    """Height in the stack of a point at height y in slice k's own frame."""
+    return base + (k + 1) * pitch - y if k % 2 else base + k * pitch + y
+
+
+def build_dummy(layout, name, x1, count, rail, ptap, n_row):
+    """End row of shorted minimum NMOS, so that the outer slices see the same neighbours as the inner ones.
+
+    rail is the (left, right) extent of its VSS rail and ptap that of the substrate tie on it.
+    """
+    dummy = Cell(layout, name)
+    draw = dummy.draw
+    dummy.rail(1.5, rail[0], rail[1], ptap=ptap)
+    xs = [x1 + 0.57 * index for index in range(count)]
+    for x in xs:
+        device = dummy.place(Device("nmos", x), n_row)
+        dummy.poly(device.gate_x(), device.top() - 0.01, 1.0)
+    for x in xs + [xs[-1] + 0.57]:
+        dummy.to_rail(x + 0.15, n_row + 0.15, 0.0)
+
+    # Tie the gates with a bar contacted past the last device
+    end = xs[-1] + 1.2
+    draw.box("gatpoly", xs[0] + 0.37, 1.0 - 0.065, end, 1.0 + 0.065)
+    dummy.contact(end, 1.0, upright=True)
+    dummy.to_rail(end, 1.0, 1.5)
+    return dummy.cell
+
+
 # Block abstract
 
 def move_to_origin(cell):

@@ -6,7 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from aardec_layout import Cell, Device, Drawing, move_to_origin, nm, write_lef  # noqa: E402
+from aardec_layout import (Cell, Device, Drawing, build_dummy, move_to_origin, nm, slice_trans,  # noqa: E402
+                           slice_y, write_lef)
 
 # Slice frame in um, VSS rail at 0 and VDD rail at PITCH, the core's line pitch
 # Odd slices are mirrored, so neighbours share their rails and the n-well.
@@ -164,28 +165,6 @@ def build_input(layout, name, complement_y, complement_x):
     return inverter.cell, gate_x
 
 
-# End dummies, so that the outer slices see the same neighbours as the inner ones
-
-def build_dummy(layout, name, x1, x2, right):
-    dummy = Cell(layout, name)
-    draw = dummy.draw
-    dummy.rail(1.5, LEFT, right, ptap=(LEFT + 0.1, right - 0.1))
-    count = int((x2 - x1) / 0.57) + 1
-    xs = [x1 + 0.57 * index for index in range(count)]
-    for x in xs:
-        device = dummy.place(Device("nmos", x), N_ROW)
-        dummy.poly(device.gate_x(), device.top() - 0.01, 1.0)
-    for x in xs + [xs[-1] + 0.57]:
-        dummy.to_rail(x + 0.15, N_ROW + 0.15, 0.0)
-
-    # Tie the gates with a bar contacted past the last device
-    end = xs[-1] + 1.2
-    draw.box("gatpoly", xs[0] + 0.37, 1.0 - 0.065, end, 1.0 + 0.065)
-    dummy.contact(end, 1.0, upright=True)
-    dummy.to_rail(end, 1.0, 1.5)
-    return dummy.cell
-
-
 def feeds(k, gates):
     """Bus of each decoder gate of line k, line k on code k of G1 G0."""
     buses = {"A": "G0" if k & 1 else "G0B", "B": "G1" if k & 2 else "G1B", "E": "EN"}
@@ -202,7 +181,8 @@ def build(layout, name, variant):
     # of slices 0 and 2.
     g1_cell, g1_gate = build_input(layout, f"{name}_input_g1", LEVEL["B"], bus_x["G1B"])
     g0_cell, g0_gate = build_input(layout, f"{name}_input_g0", DECODE_Y, bus_x["G0B"])
-    dummy_cell = build_dummy(layout, f"{name}_dummy", INPUT_X, variant["driver_x"] + 2.3, right)
+    count = int((variant["driver_x"] + 2.3 - INPUT_X) / 0.57) + 1
+    dummy_cell = build_dummy(layout, f"{name}_dummy", INPUT_X, count, (LEFT, right), (LEFT + 0.1, right - 0.1), N_ROW)
 
     print(f"placing four slices of {name}")
     top = layout.create_cell(name)
@@ -210,10 +190,7 @@ def build(layout, name, variant):
     base = 1.5
     top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Trans.M0, 0, nm(base))))
     for k in range(4):
-        if k % 2:
-            trans = db.Trans(db.Trans.M0, 0, nm(base + (k + 1) * PITCH))
-        else:
-            trans = db.Trans(0, nm(base + k * PITCH))
+        trans = slice_trans(k, PITCH, base)
         top.insert(db.CellInstArray(slice_cell.cell_index(), trans))
         if k == 0:
             top.insert(db.CellInstArray(g1_cell.cell_index(), trans))
@@ -223,7 +200,7 @@ def build(layout, name, variant):
     top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(0, nm(stack_top))))
 
     def at(k, y):
-        return base + (k + 1) * PITCH - y if k % 2 else base + k * PITCH + y
+        return slice_y(k, y, PITCH, base)
 
     # Feed each decoder gate from the bus above its column
     reach = {}
