@@ -521,10 +521,11 @@ The energy per Gray step at tt splits as follows (predecoder bench, S1).
      - 160.8
 
 The peer swings its lines faster than the recycling predecoder needs. Its line reaches 90% of its
-swing 0.92 ns after the address at ss, where the recycling line takes 1.30 ns from the fall of
-PDCR against a deadline of 2.5 ns. Against a peer whose output inverters are narrowed to
-0.75/0.375 um, the smallest that still meets that deadline at ss, the ratio is 0.755 tt, 0.765 ss,
-0.784 ff, 0.760 sf and 0.767 fs (a record, not a row, in ``doc/runs/recycling_layout.txt``).
+swing 1.05 ns after the address edge at the bench's sources at ss, where the recycling line takes
+1.30 ns from the fall of PDCR against a deadline of 2.5 ns. Against a peer whose output inverters
+are narrowed to 0.75/0.375 um, the smallest that still meets that deadline at ss, the ratio is
+0.755 tt, 0.765 ss, 0.784 ff, 0.760 sf and 0.767 fs (a record, not a row, in
+``doc/runs/recycling_layout.txt``).
 
 Shared level
 ~~~~~~~~~~~~

@@ -14,7 +14,6 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "line_delay.py"
 VDD = 1.2
 PERIOD = 20e-9
 CODES = [0, 1, 3, 2, 0]
-PIN_DELAY = 95e-12
 
 
 def write_run(folder, rise=1.0e-9, fall=0.5e-9, peer_rise=0.6e-9, peer_fall=1.0e-9, slow_step=None,
@@ -22,7 +21,7 @@ def write_run(folder, rise=1.0e-9, fall=0.5e-9, peer_rise=0.6e-9, peer_fall=1.0e
     """A Gray trace with ramps of known length on both predecoders' lines.
 
     After the PDCR fall the new recycling line ramps from half supply to VDD in rise and the old one
-    to 0 in fall; the peer's lines ramp rail to rail from the address edge at the pins. slow_step
+    to 0 in fall; the peer's lines ramp rail to rail from the address step at the sources. slow_step
     doubles every ramp of that step.
     """
     folder.mkdir(parents=True, exist_ok=True)
@@ -36,7 +35,7 @@ def write_run(folder, rise=1.0e-9, fall=0.5e-9, peer_rise=0.6e-9, peer_fall=1.0e
         g1[time >= change] = VDD * (code >> 1)
         pdcr[(time >= change - 2.5e-9) & (time < change + 7.5e-9)] = VDD
         scale = 2.0 if step == slow_step else 1.0
-        edge, end = change + PIN_DELAY, change + 7.5e-9
+        edge, end = change, change + 7.5e-9
         points[f"l{previous}"] += [(change + 0.1e-9, VDD), (change + 0.2e-9, VDD / 2), (end, VDD / 2),
                                    (end + fall * scale, 0.0)]
         points[f"l{code}"] += [(change + 0.1e-9, 0.0), (change + 0.2e-9, VDD / 2), (end, VDD / 2),
@@ -66,8 +65,7 @@ def write_run(folder, rise=1.0e-9, fall=0.5e-9, peer_rise=0.6e-9, peer_fall=1.0e
 
 
 def read(folder):
-    return line_delay.delays(line_delay.pe.load_waves(folder / "predecoder_waves.txt",
-                                                      line_delay.pe.COLUMNS + line_delay.PEER_COLUMNS))
+    return line_delay.delays(line_delay.pe.load_waves(folder / "predecoder_waves.txt", line_delay.pd.COLUMNS))
 
 
 def test_known_delays(tmp_path):
@@ -106,6 +104,13 @@ def test_table_names_each_run(tmp_path):
 
 def test_line_that_never_settles_fails(tmp_path):
     write_run(tmp_path / "tt", stuck_line="p1")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "tt")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "do not settle" in result.stderr
+
+
+def test_recycling_line_that_never_settles_fails(tmp_path):
+    write_run(tmp_path / "tt", stuck_line="l3")
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "tt")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "do not settle" in result.stderr

@@ -77,8 +77,8 @@ the PDCR driver) against the peer's 160.8 fJ (S1). At the four crossings of the 
 ratio is 0.709 to 0.743 (`doc/runs/crossings.txt`). The plan aimed at 0.72 at the five corners,
 which is met at tt and sf only. Six nets of the core stay over their wiring budgets, and
 `doc/runs/recycling_layout.txt` names them and prices them at 0.023 of the ratio at ff. The peer
-swings its line within 0.92 ns at ss, faster than the 2.5 ns that the recycling line needs. Against
-a peer narrowed to that deadline the ratio is 0.755 to 0.784 (the same record).
+swings its line within 1.05 ns of the address at ss, faster than the 2.5 ns that the recycling line
+needs. Against a peer narrowed to that deadline the ratio is 0.755 to 0.784 (the same record).
 
 Each line driver holds its decoded value on a dynamic latch node while PDCR is high, and its share
 switch gate is the inverse of its NMOS pre-driver, NOR(X, D), so only the new line's switch closes
