@@ -786,9 +786,9 @@ Unmet and open rows
 -------------------
 
 Every binding row is met. One stretch row is missed. ``slice_leakage`` is 4122 nW against
-200 nW, mostly in the 256 cells, because sg13_lv, the PDK's low-voltage core MOS, comes with one
+200 nW (leakage bench, CI), mostly in the 256 cells, because sg13_lv, the PDK's low-voltage core MOS, comes with one
 threshold only. The plan's aim of 0.72 for ``energy_ratio`` is met at tt and sf and missed by
-0.006 to 0.009 at ss, ff and fs, because six nets of the drawn core stay over their wiring budgets
+0.006 to 0.009 at ss, ff and fs (S1), because six nets of the drawn core stay over their wiring budgets
 (``doc/runs/recycling_layout.txt``). Both stand in ``signoff/pending``.
 
 Plots

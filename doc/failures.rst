@@ -520,7 +520,9 @@ Conventional predecoders drawn
 ------------------------------
 
 Figures in this section come from the extracted ``aardec_pd`` and ``aardec_pd_en``
-(``signoff run signoff/aardec_pd.toml`` and ``signoff sim signoff/aardec_crpd.toml predecoder``).
+(``signoff run signoff/aardec_pd.toml``, ``signoff sim signoff/aardec_crpd.toml predecoder
+--corner tt,ss`` and ``python3 benches/net_table.py`` on ``signoff extract signoff/aardec_pd.toml
+aardec_pd``).
 
 Layout rule misses in the first drawing
   The first drawing of the two blocks failed DRC on five rules. The p-implants of mirrored PMOS
