@@ -371,7 +371,9 @@ a table names another run.
    * - CI
      - ``bash .ci/run`` in a clean clone at commit 5f7c453 on 2026-12-24, which ran every
        configuration whole and ended in SIGNOFF PASS in each. Since that commit the
-       blocks, benches and configurations have changed in comments only.
+       circuits, benches and configurations have changed in comments only, and the layout scripts
+       share more helpers while writing the same GDS (an XOR of each block against the earlier
+       drawing is empty).
 
 CI runs three configurations of the sign-off. ``signoff/aardec.toml`` simulates the whole slice,
 the predecoder benches and the model with the three predecoders extracted from their layouts and

@@ -38,8 +38,9 @@ energy row against the drawn peer, both extracted. `signoff/aardec_pd.toml` chec
 conventional predecoders: DRC, LVS, their LEF abstracts and one delay row on each block alone.
 Every run uses ngspice with the kit's models, one thread per run. S1 and S2 in the run column are
 the runs listed below the table. "CI" is the CI run of 2026-12-24 at commit 5f7c453 (`bash .ci/run`
-in a clean clone). Since that commit the blocks, benches and configurations have changed in
-comments only. Records in `doc/runs/` name their own commands.
+in a clean clone). Since that commit the circuits, benches and configurations have changed in
+comments only, and the layout scripts share more helpers while writing the same GDS (an XOR of each
+block against the earlier drawing is empty). Records in `doc/runs/` name their own commands.
 
 | row | limit | corners | figure | source | run | state |
 |---|---|---|---|---|---|---|
