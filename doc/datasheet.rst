@@ -37,7 +37,8 @@ supply source.
    * - PDCR
      - input
      - Recycling signal of pair 0. It is high from mid-phase 3 to mid-phase 1 around an access
-       that changes pair 0, and low otherwise.
+       that changes pair 0, and low otherwise. Drive it from a flip-flop placed next to the pin
+       (see Predecoder energy).
    * - WLE
      - input
      - Wordline enable, high in phase 2. It enters through the pair 3 predecoder.
@@ -470,11 +471,13 @@ Predecoder energy
 ~~~~~~~~~~~~~~~~~
 
 ``energy_ratio`` is the energy per Gray step of the recycling predecoder (line, control and PDCR
-supplies) over that of the conventional peer (``aardec_pd``) on the same four line loads. Both are
-drawn and simulated extracted, so each carries its own wiring. The predecoder bench runs 9
-consecutive Gray steps, of which 7 change pair 0. ``energy_ratio_random`` is a stretch row, on 16
-steps of seeded random binary codes of the low pair (predecoder_random bench). Both are met at
-every corner.
+supplies) over that of the conventional peer (``aardec_pd``) on the same four line loads. The PDCR
+pin is driven by a flip-flop of sg13g2_buf_1 strength with no wire between them. Wire on PDCR is
+charged on every pulse and the peer has none, so it adds to the ratio. Place the sequencer's PDCR
+flip-flop next to ``aardec_crpd``. Both predecoders are drawn and simulated extracted, so each
+carries its own wiring. The predecoder bench runs 9 consecutive Gray steps, of which 7 change
+pair 0. ``energy_ratio_random`` is a stretch row, on 16 steps of seeded random binary codes of the
+low pair (predecoder_random bench). Both are met at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -260,3 +260,9 @@ cases are the reviewers' hand calculations on the plan, not simulation results.
      - Routes are budgeted at 3.0 fF, and the PDCR pin, the PDCRB inverter and the complement
        inverters are placed inside the span of the gates that they feed.
      - The extracted net table (``doc/runs/recycling_layout.txt``).
+   * - R32
+     - The energy row is measured with PDCR driven from a flip-flop at the pin, which the
+       documents did not say; wire on PDCR adds to the ratio.
+     - minor
+     - The datasheet and README state the condition.
+     - The datasheet, Predecoder energy.

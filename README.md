@@ -72,8 +72,10 @@ every strobe. The sequencer raises PDCR only ahead of an access whose address ch
 the march sees 48 PDCR pulses.
 
 The energy row is met at every corner with the recycling predecoder and its conventional peer
-both drawn and extracted, with 0.071 to spare at the worst corner (ff). At tt the recycling
-predecoder takes 114.9 fJ per step (73.4 fJ on the line supply, 27.4 fJ of control and 14.1 fJ in
+both drawn and extracted, with 0.071 to spare at the worst corner (ff), and with PDCR driven by a
+flip-flop of sg13g2_buf_1 strength placed next to the pin, since wire on PDCR is charged on every
+pulse and the peer has none. At tt the recycling predecoder takes 114.9 fJ per step (73.4 fJ on
+the line supply, 27.4 fJ of control and 14.1 fJ in
 the PDCR driver) against the peer's 160.8 fJ (S1). At the four crossings of the corner ranges the
 ratio is 0.709 to 0.743 (`doc/runs/crossings.txt`). The plan aimed at 0.72 at the five corners,
 which is met at tt and sf only. Six nets of the core stay over their wiring budgets, and
